@@ -1,0 +1,29 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/cisdrive77.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := drive sp_driver sp_stage1 sp_stage2 compress
+
+.PHONY: all typical test pytest signoff law review
+
+all: typical
+
+typical:
+	@for bench in $(TYPICAL); do \
+		echo "== $$bench at tt"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+law:
+	$(PYTHON) -m model.detector_law --generate

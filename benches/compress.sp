@@ -1,0 +1,57 @@
+cisdrive77 compression sweep at 77 GHz
+.include ../cells/cisdrive77.sp
+
+.param f0=77e9
+
+vcc vcc 0 {vdd}
+iref 0 iref 1m
+riref iref 0 1meg
+catest atest 0 0.3p
+ratest atest 0 1meg
+rdet ten_det 0 1k
+rref ten_ref 0 1k
+rs1 ten_s1 0 1k
+rs2 ten_s2 0 1k
+
+vsrc src 0 dc 0 sin(0 1m {f0})
+rsrc src rfin 50
+rload rfout 0 50
+xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
+
+.save v(rfout) i(vcc) v(vcc) v(iref) v(xdut.gcore) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.c2) v(xdut.c4)
++ v(xdut.xcore.cas1) v(xdut.xcore.cas2)
++ @q.xdut.xcore.xstage1.xc.qnpn13g2[ic] @q.xdut.xcore.xstage1.xc2.qnpn13g2[ic]
++ @q.xdut.xcore.xstage1.xd1.qnpn13g2[ic] @q.xdut.xcore.xstage1.xd2.qnpn13g2[ic]
++ @q.xdut.xcore.xstage2.xc.qnpn13g2[ic] @q.xdut.xcore.xstage2.xc2.qnpn13g2[ic] @q.xdut.xcore.xstage2.xc3.qnpn13g2[ic]
++ @q.xdut.xcore.xstage2.xd1.qnpn13g2[ic] @q.xdut.xcore.xstage2.xd2.qnpn13g2[ic]
+
+.control
+echo "f0_hz = 77e9"
+echo "rload_ohm = 50"
+set wr_vecnames
+set wr_singlescale
+let level = 1
+foreach pavs -30 -18 -14 -11 -8 -5 -2 1
+  let amp = sqrt(8*50*1e-3*10^($pavs/10))
+  alter @vsrc[sin] = [ 0 $&amp 77e9 ]
+  tran 0.2p 519.48p
+  echo "pavs_dbm = $pavs"
+  let vout = v(rfout)
+  let isup = -i(vcc)
+  let vsup = v(vcc)
+  let pref = v(iref)*(1m - v(iref)/1meg)
+  let vce1 = v(xdut.xcore.x1) - v(xdut.gcore)
+  let vce2 = v(xdut.xcore.x2) - v(xdut.gcore)
+  let vcb1 = v(xdut.c2) - v(xdut.xcore.cas1)
+  let vcb2 = v(xdut.c4) - v(xdut.xcore.cas2)
+  * stage currents at the collectors, common-base devices and dump cascodes
+  let ic1 = @q.xdut.xcore.xstage1.xc.qnpn13g2[ic] + @q.xdut.xcore.xstage1.xc2.qnpn13g2[ic]
+  let ic1 = ic1 + @q.xdut.xcore.xstage1.xd1.qnpn13g2[ic] + @q.xdut.xcore.xstage1.xd2.qnpn13g2[ic]
+  let ic2 = @q.xdut.xcore.xstage2.xc.qnpn13g2[ic] + @q.xdut.xcore.xstage2.xc2.qnpn13g2[ic]
+  let ic2 = ic2 + @q.xdut.xcore.xstage2.xc3.qnpn13g2[ic]
+  let ic2 = ic2 + @q.xdut.xcore.xstage2.xd1.qnpn13g2[ic] + @q.xdut.xcore.xstage2.xd2.qnpn13g2[ic]
+  wrdata compress{$&level}.txt vout isup vsup pref vce1 vce2 vcb1 vcb2 ic1 ic2
+  let level = level + 1
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+cisdrive77 small-signal s-parameters
+.include ../cells/cisdrive77.sp
+
+vcc vcc 0 {vdd}
+iref 0 iref 1m
+riref iref 0 1meg
+catest atest 0 0.3p
+ratest atest 0 1meg
+rdet ten_det 0 1k
+rref ten_ref 0 1k
+rs1 ten_s1 0 1k
+rs2 ten_s2 0 1k
+
+vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+vout rfout 0 dc 0 portnum 2 z0 50
+xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
+
+.control
+sp lin 150 1e9 150e9
+set wr_vecnames
+set wr_singlescale
+wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end

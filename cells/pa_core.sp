@@ -1,0 +1,44 @@
+.include stage1.sp
+.include stage2.sp
+.include bias_mirror.sp
+.include bias_cascode.sp
+
+.subckt pa_core B1 C2 B3 C4 S1 S2 D1 D2 IREF VCC GND
+
+* gain stages
+xstage1 B1 VB1 X1 C2 CAS1 S1 D1 GND stage1
+xstage2 B3 VB2 X2 C4 CAS2 S2 D2 GND stage2
+
+* bias
+xmirror IREF VB1 VB2 VCC GND bias_mirror
+xcas1 CAS1 VCC GND bias_cascode
+xcas2 CAS2 VCC GND bias_cascode
+
+* common-base bypass, 250 fF units beside each base
+xbc1a CAS1 GND cap_cmim w=12.8u l=12.8u
+xbc1b CAS1 GND cap_cmim w=12.8u l=12.8u
+xbc1c CAS1 GND cap_cmim w=12.8u l=12.8u
+xbc1d CAS1 GND cap_cmim w=12.8u l=12.8u
+xbc2a CAS2 GND cap_cmim w=12.8u l=12.8u
+xbc2b CAS2 GND cap_cmim w=12.8u l=12.8u
+xbc2c CAS2 GND cap_cmim w=12.8u l=12.8u
+xbc2d CAS2 GND cap_cmim w=12.8u l=12.8u
+xbc2e CAS2 GND cap_cmim w=12.8u l=12.8u
+xbc2f CAS2 GND cap_cmim w=12.8u l=12.8u
+xbc2g CAS2 GND cap_cmim w=12.8u l=12.8u
+xbc2h CAS2 GND cap_cmim w=12.8u l=12.8u
+
+* supply bypass
+xbv1 VCC GND cap_cmim w=12.8u l=12.8u
+xbv2 VCC GND cap_cmim w=12.8u l=12.8u
+xbv3 VCC GND cap_cmim w=12.8u l=12.8u
+xbv4 VCC GND cap_cmim w=12.8u l=12.8u
+
+* wire loads until drawn
+xwb1 B1 GND cparasitic c=6f      $ 20 um bus along seven units
+xwb3 B3 GND cparasitic c=15f     $ 50 um bus along 24 units
+xwx1 X1 GND cparasitic c=4f
+xwx2 X2 GND cparasitic c=10f
+xwc2 C2 GND cparasitic c=4f
+xwc4 C4 GND cparasitic c=8f
+.ends pa_core

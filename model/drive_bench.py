@@ -1,0 +1,33 @@
+import sys
+
+from model import compression
+from model.wrdata import WrdataError, logged_once, read, run_folder
+
+CYCLES = 20
+
+
+def figures(folder):
+    log = folder / "run.log"
+    pavs_dbm = logged_once(log, "pavs_dbm")
+    f0 = logged_once(log, "f0_hz")
+    rload = logged_once(log, "rload_ohm")
+
+    data = read(folder / "drive.txt", ["time", "vout"])
+    vout = compression.fundamental(data["time"], data["vout"], f0, CYCLES)
+    pout_dbm = float(compression.dbm(compression.load_power(vout, rload)))
+    return {"gain_db": pout_dbm - pavs_dbm}
+
+
+def main():
+    try:
+        results = figures(run_folder())
+    except (WrdataError, ValueError) as error:
+        print(f"drive_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

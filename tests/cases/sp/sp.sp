@@ -1,0 +1,15 @@
+sp case: one-way two-port with feedback capacitor
+v1 in 0 dc 0 ac 1 portnum 1 z0 50
+v2 out 0 dc 0 ac 1 portnum 2 z0 50
+rs in a 20
+ca a 0 100f
+g1 out 0 a 0 20m
+ro out 0 100
+cf a out 5f
+.control
+sp lin 150 1e9 150e9
+set wr_vecnames
+set wr_singlescale
+wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end
