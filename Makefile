@@ -27,3 +27,9 @@ signoff:
 
 law:
 	$(PYTHON) -m model.detector_law --generate
+
+review:
+	$(SIGNOFF) sim $(CONFIG) sense --corner tt --samples 100 --out build/review/sense
+	$(SIGNOFF) sim $(CONFIG) units --corner tt --samples 20 --out build/review/units
+	$(SIGNOFF) sim $(CONFIG) detector --corner tt --samples 0 --out build/review/detector
+	$(PYTHON) -m model.detector_bench --trace build/review/detector/spec/detector/tt

@@ -19,8 +19,8 @@ xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
 .save i(vcc) @q.xdut.xcore.xstage1.xc.qnpn13g2[ic] @q.xdut.xcore.xstage1.xc2.qnpn13g2[ic]
 + @q.xdut.xcore.xstage2.xc.qnpn13g2[ic] @q.xdut.xcore.xstage2.xc2.qnpn13g2[ic] @q.xdut.xcore.xstage2.xc3.qnpn13g2[ic]
 
-* the settled reference is the same run two microseconds later
-.tran 1n 3u 0 2n uic
+* the settled reference is the same run one microsecond later
+.tran 1n 2u 0 5n uic
 
 .control
 run
@@ -32,9 +32,9 @@ let ic2 = ic2 + @q.xdut.xcore.xstage2.xc3.qnpn13g2[ic]
 meas tran isup_1us find isup at=1u
 meas tran ic1_1us find ic1 at=1u
 meas tran ic2_1us find ic2 at=1u
-meas tran isup_end avg isup from=2.8u to=3u
-meas tran ic1_end avg ic1 from=2.8u to=3u
-meas tran ic2_end avg ic2 from=2.8u to=3u
+meas tran isup_end avg isup from=1.8u to=2u
+meas tran ic1_end avg ic1 from=1.8u to=2u
+meas tran ic2_end avg ic2 from=1.8u to=2u
 
 let error_sup = 100*abs(isup_1us/isup_end - 1)
 let error_ic1 = 100*abs(ic1_1us/ic1_end - 1)

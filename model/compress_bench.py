@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from model import compression
-from model.wrdata import WrdataError, logged, logged_once, read, run_folder
+from model.wrdata import WrdataError, logged, logged_once, read, report, run_folder
 
 CYCLES = 20
 VECTORS = ["time", "vout", "isup", "vsup", "pref", "vce1", "vce2", "vcb1", "vcb2", "ic1", "ic2"]
@@ -69,14 +69,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        results = figures(run_folder())
-    except (WrdataError, ValueError) as error:
-        print(f"compress_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("compress_bench", lambda: figures(run_folder()))
 
 
 if __name__ == "__main__":

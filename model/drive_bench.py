@@ -1,7 +1,7 @@
 import sys
 
 from model import compression
-from model.wrdata import WrdataError, logged_once, read, run_folder
+from model.wrdata import logged_once, read, report, run_folder
 
 CYCLES = 20
 
@@ -19,14 +19,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        results = figures(run_folder())
-    except (WrdataError, ValueError) as error:
-        print(f"drive_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("drive_bench", lambda: figures(run_folder()))
 
 
 if __name__ == "__main__":

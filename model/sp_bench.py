@@ -1,7 +1,7 @@
 import sys
 
 from model import rf
-from model.wrdata import WrdataError, read, run_folder
+from model.wrdata import WrdataError, read, report, run_folder
 
 F0 = 77e9
 MATCH_BAND = (76e9, 78e9)
@@ -27,14 +27,7 @@ def figures(path):
 
 
 def main():
-    try:
-        results = figures(run_folder() / "sp.txt")
-    except (WrdataError, ValueError) as error:
-        print(f"sp_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("sp_bench", lambda: figures(run_folder() / "sp.txt"))
 
 
 if __name__ == "__main__":

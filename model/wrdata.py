@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -133,3 +134,15 @@ def run_folder():
     if not Path(folder).is_dir():
         raise WrdataError(f"SIGNOFF_DIR {folder} is not a folder")
     return Path(folder)
+
+
+def report(tool, compute):
+    """Print the figures that compute() returns as 'name = value', or the error on stderr with exit code 1."""
+    try:
+        results = compute()
+    except ValueError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
