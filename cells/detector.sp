@@ -36,8 +36,8 @@ xr8 VCC br REF GND npn13G2 Nx=1
 
 * hold and sink
 xch DET GND cap_cmim w=21.6u l=21.6u   $ 0.7 pF, tau 44 ps and 8 mV of ripple at 0.41 mA
-xre DET GND GND rppd w=0.5u l=3.5u   $ 1.9 kohm, 0.41 mA at 0.79 V
+xre DET GND GND rppd w=2u l=14u   $ 1.9 kohm for 0.41 mA, wide so its mismatch stays under the followers'
 xchr REF GND cap_cmim w=21.6u l=21.6u
-xrer REF GND GND rppd w=0.5u l=3.5u
+xrer REF GND GND rppd w=2u l=14u
 
 .ends detector
