@@ -80,7 +80,7 @@ CPU time of one run at tt on one core, measured with `signoff sim ... --corner t
 | loop | 2 s | 5 s |
 | startup | 33 s | 20 s |
 
-The start-up bench is over its plan, because the ramp from an all-zero state takes small steps. The whole sign-off run took 6.1 minutes on 8 cores (48 CPU minutes).
+The start-up bench is over its plan, because the ramp from an all-zero state takes small steps. The whole sign-off run took 6.1 minutes on 8 cores (48 CPU minutes), and one whole CI run on a clean clone took 6.8 minutes.
 
 ## Commands
 
