@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import wrdata
+from model import compression, wrdata
 from model.detector_law import LAW_FILE, Law
 
 WINDOW_CYCLES = 35
@@ -83,20 +83,10 @@ def measure(run_dir, ref_only=False):
             "reading": det - vref, "rload_ohm": log["rload_ohm"]}
 
 
-def op1db_dbm(pavs_dbm, pout_dbm):
-    gain = np.asarray(pout_dbm) - np.asarray(pavs_dbm)
-    compression = gain[0] - gain
-    for k in range(1, len(gain)):
-        if compression[k] >= 1.0:
-            share = (1.0 - compression[k - 1]) / (compression[k] - compression[k - 1])
-            return float(pout_dbm[k - 1] + share * (pout_dbm[k] - pout_dbm[k - 1]))
-    raise ValueError(f"no level reaches 1 dB of compression (largest {compression.max():.2f} dB)")
-
-
 def error_db(pavs_dbm, pout_dbm, read_dbm):
     pout_dbm = np.asarray(pout_dbm, dtype=float)
     error = np.asarray(read_dbm, dtype=float) - pout_dbm
-    top = op1db_dbm(pavs_dbm, pout_dbm)
+    top = compression.op1db(pavs_dbm, pout_dbm)[0]
     if pout_dbm[0] > LOW_END_DBM:
         raise ValueError(f"the lowest level gives {pout_dbm[0]:.2f} dBm, above {LOW_END_DBM} dBm")
     if top <= LOW_END_DBM:

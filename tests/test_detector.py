@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from model import detector_bench
+from model import compression, detector_bench
 from model.detector_law import LAW_FILE, Law, amplitude_from_shift, fit, follower_shift, log_i0
 
 VT_27C = 0.025864925786328753
@@ -127,13 +127,13 @@ def test_fit_recovers_a_known_law():
 def test_op1db_known_curve():
     pavs = np.array([-30.0, -25, -20, -15, -10, -5])
     pout = pavs + 20 - np.array([0.0, 0.1, 0.4, 0.8, 1.2, 2.0])
-    assert detector_bench.op1db_dbm(pavs, pout) == pytest.approx(6.5)
+    assert compression.op1db(pavs, pout)[0] == pytest.approx(6.5)
 
 
 def test_op1db_missing():
     pavs = np.array([-30.0, -25, -20])
     with pytest.raises(ValueError):
-        detector_bench.op1db_dbm(pavs, pavs + 20 - np.array([0.0, 0.2, 0.5]))
+        compression.op1db(pavs, pavs + 20 - np.array([0.0, 0.2, 0.5]))
 
 
 def test_error_picks_worst_in_both_orders():
