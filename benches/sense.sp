@@ -24,25 +24,25 @@ rdet ten_det 0 1k
 rref ten_ref 0 1k
 
 .save i(vpin) v(vcc)
-+ @q.xdut.xcore.xstage1.xa1.qnpn13g2[ic] @q.xdut.xcore.xstage1.xa2.qnpn13g2[ic] @q.xdut.xcore.xstage1.xa3.qnpn13g2[ic] @q.xdut.xcore.xstage1.xa4.qnpn13g2[ic]
-+ @q.xdut.xcore.xstage1.xa5.qnpn13g2[ic] @q.xdut.xcore.xstage1.xa6.qnpn13g2[ic] @q.xdut.xcore.xstage1.xa7.qnpn13g2[ic]
-+ @q.xdut.xcore.xstage2.xa1.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa2.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa3.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa4.qnpn13g2[ic]
-+ @q.xdut.xcore.xstage2.xa5.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa6.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa7.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa8.qnpn13g2[ic]
-+ @q.xdut.xcore.xstage2.xa9.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa10.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa11.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa12.qnpn13g2[ic]
-+ @q.xdut.xcore.xstage2.xa13.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa14.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa15.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa16.qnpn13g2[ic]
-+ @q.xdut.xcore.xstage2.xa17.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa18.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa19.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa20.qnpn13g2[ic]
-+ @q.xdut.xcore.xstage2.xa21.qnpn13g2[ic] @q.xdut.xcore.xstage2.xa22.qnpn13g2[ic]
++ @q.xdut.xdrv.xcore.xstage1.xa1.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa2.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa3.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa4.qnpn13g2[ic]
++ @q.xdut.xdrv.xcore.xstage1.xa5.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa6.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa7.qnpn13g2[ic]
++ @q.xdut.xdrv.xcore.xstage2.xa1.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa2.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa3.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa4.qnpn13g2[ic]
++ @q.xdut.xdrv.xcore.xstage2.xa5.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa6.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa7.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa8.qnpn13g2[ic]
++ @q.xdut.xdrv.xcore.xstage2.xa9.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa10.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa11.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa12.qnpn13g2[ic]
++ @q.xdut.xdrv.xcore.xstage2.xa13.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa14.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa15.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa16.qnpn13g2[ic]
++ @q.xdut.xdrv.xcore.xstage2.xa17.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa18.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa19.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa20.qnpn13g2[ic]
++ @q.xdut.xdrv.xcore.xstage2.xa21.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa22.qnpn13g2[ic]
 
 .control
 tran 10p 2n
 let main = 0
-let main = main + @q.xdut.xcore.xstage1.xa1.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage1.xa2.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage1.xa3.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage1.xa4.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage1.xa5.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage1.xa6.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage1.xa7.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage1.xa1.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage1.xa2.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage1.xa3.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage1.xa4.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage1.xa5.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage1.xa6.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage1.xa7.qnpn13g2[ic]
 meas tran isense avg i(vpin) from=1n to=2n
 meas tran imain avg main from=1n to=2n
 let error = 100 * (isense * 7 / 2 / imain - 1)
@@ -53,28 +53,28 @@ alter vten1 dc = 0
 alter vten2 dc = $&vddv
 tran 10p 2n
 let main = 0
-let main = main + @q.xdut.xcore.xstage2.xa1.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa2.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa3.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa4.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa5.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa6.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa7.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa8.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa9.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa10.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa11.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa12.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa13.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa14.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa15.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa16.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa17.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa18.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa19.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa20.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa21.qnpn13g2[ic]
-let main = main + @q.xdut.xcore.xstage2.xa22.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa1.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa2.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa3.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa4.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa5.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa6.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa7.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa8.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa9.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa10.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa11.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa12.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa13.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa14.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa15.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa16.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa17.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa18.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa19.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa20.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa21.qnpn13g2[ic]
+let main = main + @q.xdut.xdrv.xcore.xstage2.xa22.qnpn13g2[ic]
 meas tran isense avg i(vpin) from=1n to=2n
 meas tran imain avg main from=1n to=2n
 let error = 100 * (isense * 22 / 2 / imain - 1)

@@ -62,14 +62,22 @@ xbd7 DAMP GND cap_cmim w=12.8u l=12.8u
 xbd8 DAMP GND cap_cmim w=12.8u l=12.8u
 .ends supply
 
-.subckt cisdrive77 RFIN RFOUT VCC GND IREF ATEST TEN_DET TEN_REF TEN_S1 TEN_S2
+.subckt driver RFIN RFOUT T3 T3B VCC GND IREF ATEST TEN_DET TEN_REF TEN_S1 TEN_S2
 xin RFIN B1 GND match_in
 xinter C2 T3 VCCI GND match_inter
-xfeed T3 B3 GND base_feed
+xfeed T3B B3 GND base_feed
 xout C4 RFOUT VCCI GND match_out
 xsupply VCC VCCI GND supply
-xcore B1 C2 B3 C4 S1 S2 D1 D2 IREF VCCI GCORE pa_core
-lwg GCORE GND 4p                          $ core ground strap to the chip ground, several vias and pads
-xdet C4 DET REF VCCI GCORE detector
-xmux DET REF S1 S2 D1 D2 ATEST TEN_DET TEN_REF TEN_S1 TEN_S2 VCCI GCORE test_mux
+xcore B1 C2 B3 C4 CB1 CB2 CAS1 CAS2 E1 E2 S1 S2 D1 D2 IREF VCCI GND pa_core
+lcb1 CB1 CAS1 2.5p                        $ two common-base bases, each 5 um from its bypass units
+lcb2 CB2 CAS2 1.7p                        $ three bases, each 5 um from its bypass units
+le1 E1 GND 1p                             $ emitter strap onto the ground plane, a via under each unit
+le2 E2 GND 0.5p
+xdet C4 DET REF VCCI GND detector
+xmux DET REF S1 S2 D1 D2 ATEST TEN_DET TEN_REF TEN_S1 TEN_S2 VCCI GND test_mux
+.ends driver
+
+* the driver as a pin-level block; the split benches open it at T3
+.subckt cisdrive77 RFIN RFOUT VCC GND IREF ATEST TEN_DET TEN_REF TEN_S1 TEN_S2
+xdrv RFIN RFOUT T3 T3 VCC GND IREF ATEST TEN_DET TEN_REF TEN_S1 TEN_S2 driver
 .ends cisdrive77

@@ -3,11 +3,11 @@
 .include bias_mirror.sp
 .include bias_cascode.sp
 
-.subckt pa_core B1 C2 B3 C4 S1 S2 D1 D2 IREF VCC GND
+.subckt pa_core B1 C2 B3 C4 CB1 CB2 CAS1 CAS2 E1 E2 S1 S2 D1 D2 IREF VCC GND
 
 * gain stages
-xstage1 B1 VB1 X1 C2 CAS1 S1 D1 GND stage1
-xstage2 B3 VB2 X2 C4 CAS2 S2 D2 GND stage2
+xstage1 B1 VB1 X1 C2 CB1 CAS1 S1 D1 E1 GND stage1
+xstage2 B3 VB2 X2 C4 CB2 CAS2 S2 D2 E2 GND stage2
 
 * bias
 xmirror IREF VB1 VB2 VCC GND bias_mirror
