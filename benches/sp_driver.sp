@@ -16,9 +16,15 @@ vout rfout 0 dc 0 portnum 2 z0 50
 xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
 
 .control
-sp lin 150 1e9 150e9
 set wr_vecnames
 set wr_singlescale
-wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* 50 MHz steps from 60 to 95 GHz, where the output resonance is narrow, 250 MHz elsewhere
+sp lin 237 1e9 60e9
+wrdata sp_low.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 699 60.05e9 94.95e9
+wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 221 95e9 150e9
+wrdata sp_high.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

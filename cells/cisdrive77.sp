@@ -43,6 +43,7 @@ xcb2 N4 OM cap_cmim w=11.6u l=11.6u
 xcb3 N4 OM cap_cmim w=11.6u l=11.6u
 xlo OM RFOUT coil l=22.6p
 xco RFOUT GND cap_cmim w=5.25u l=5.25u
+xrod RFOUT GND GND rppd w=1u l=7.5u        $ 2 kohm of port loss below the band for B1, 0.1 dB at the carrier
 .ends match_out
 
 .subckt supply VCC VCCI GND

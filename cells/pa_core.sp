@@ -34,11 +34,4 @@ xbv2 VCC GND cap_cmim w=12.8u l=12.8u
 xbv3 VCC GND cap_cmim w=12.8u l=12.8u
 xbv4 VCC GND cap_cmim w=12.8u l=12.8u
 
-* wire loads until drawn
-xwb1 B1 GND cparasitic c=6f      $ 20 um bus along seven units
-xwb3 B3 GND cparasitic c=15f     $ 50 um bus along 24 units
-xwx1 X1 GND cparasitic c=4f
-xwx2 X2 GND cparasitic c=10f
-xwc2 C2 GND cparasitic c=4f
-xwc4 C4 GND cparasitic c=8f
 .ends pa_core

@@ -53,6 +53,16 @@ def max_db(frequency, value, low, high):
     return float(max(candidates))
 
 
+def largest_step(frequency, low, high):
+    """Widest gap between neighbouring points across the band, the points that bracket its ends included."""
+    frequency, slack = _check_band(frequency, low, high)
+    first = int(np.searchsorted(frequency, low + slack, side="right")) - 1
+    last = int(np.searchsorted(frequency, high - slack, side="left"))
+    if last <= first:
+        raise ValueError(f"band {low:g} to {high:g} Hz holds no gap between points")
+    return float(np.diff(frequency[first:last + 1]).max())
+
+
 def stability(frequency, s11, s12, s21, s22, low, high):
     """Least Rollett k and least B1 over the points from low to high."""
     frequency, slack = _check_band(frequency, low, high)

@@ -68,6 +68,28 @@ def test_stability_takes_least_inside_band():
     assert b1_min == pytest.approx(0.8315)
 
 
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_stability_picks_each_worst_in_either_order(order):
+    # HAND[1] has the lower B1, HAND[2] the lower k
+    rows = [HAND[i][0] for i in order]
+    s11, s12, s21, s22 = (np.array([row[n] for row in rows]) for n in range(4))
+    k_min, b1_min = rf.stability(np.array([1e9, 2e9]), s11, s12, s21, s22, 1e9, 2e9)
+    assert k_min == pytest.approx(-0.29195)
+    assert b1_min == pytest.approx(0.8315)
+
+
+def test_largest_step_spans_the_band():
+    frequency = np.array([1.0, 2.0, 2.5, 4.0, 4.2, 6.2]) * 1e9
+    assert rf.largest_step(frequency, 2e9, 4.2e9) == pytest.approx(1.5e9)
+    assert rf.largest_step(frequency, 4.2e9, 6.2e9) == pytest.approx(2.0e9)
+    assert rf.largest_step(frequency, 2.1e9, 2.4e9) == pytest.approx(0.5e9)
+    assert rf.largest_step(frequency, 4.1e9, 4.3e9) == pytest.approx(2.0e9)
+    with pytest.raises(ValueError, match="outside"):
+        rf.largest_step(frequency, 0.5e9, 2e9)
+    with pytest.raises(ValueError, match="no gap"):
+        rf.largest_step(frequency, 2.5e9, 2.5e9)
+
+
 def nodal_s(frequency):
     # the sp case by hand: rs 20 from port 1 to a, 100 fF from a to ground, 5 fF from a to
     # the output, 20 mS from a into the output, 100 ohm on the output
@@ -94,17 +116,34 @@ def nodal_s(frequency):
     return (np.eye(2) - 50 * reduced) @ np.linalg.inv(np.eye(2) + 50 * reduced)
 
 
+PARTS = ("sp_low.txt", "sp_band.txt", "sp_high.txt")
+
+
+def copy_case(case, folder, edit=None):
+    """The sp case's sweeps in a folder of their own, one part passed through edit(name, lines)."""
+    for name in PARTS:
+        lines = (case("sp") / name).read_text().splitlines()
+        if edit is not None:
+            lines = edit(name, lines)
+        if lines is not None:
+            (folder / name).write_text("\n".join(lines) + "\n")
+    return folder
+
+
 def test_sp_bench_on_ngspice_case(post, case):
     code, figures, error = post("model.sp_bench", case("sp"))
     assert code == 0, error
 
     s77 = nodal_s(77e9)
     assert figures["s21_db"] == pytest.approx(20 * np.log10(abs(s77[1, 0])), abs=1e-4)
-    s11_band = max(20 * np.log10(abs(nodal_s(f)[0, 0])) for f in (76e9, 77e9, 78e9))
+    s11_band = max(20 * np.log10(abs(nodal_s(f)[0, 0])) for f in np.arange(76e9, 78.01e9, 50e6))
     assert figures["s11_max_db"] == pytest.approx(s11_band, abs=1e-4)
 
+    # every point of the three sweeps, 1 to 150 GHz
+    sweep = np.concatenate([np.linspace(1e9, 60e9, 237), np.linspace(60.05e9, 94.95e9, 699),
+                            np.linspace(95e9, 150e9, 221)])
     k, b1 = [], []
-    for f in np.arange(1, 151) * 1e9:
+    for f in sweep:
         s = nodal_s(f)
         delta = abs(np.linalg.det(s)) ** 2
         k.append((1 - abs(s[0, 0]) ** 2 - abs(s[1, 1]) ** 2 + delta) / (2 * abs(s[0, 1] * s[1, 0])))
@@ -114,27 +153,47 @@ def test_sp_bench_on_ngspice_case(post, case):
 
 
 def test_sp_bench_fails_on_short_sweep(post, tmp_path, case):
-    lines = (case("sp") / "sp.txt").read_text().splitlines()
-    (tmp_path / "sp.txt").write_text("\n".join(lines[:100]) + "\n")
+    copy_case(case, tmp_path, lambda name, lines: lines[:100] if name == "sp_high.txt" else lines)
     code, figures, error = post("model.sp_bench", tmp_path)
     assert code != 0 and not figures
     assert "outside the data" in error
+
+
+def test_sp_bench_fails_on_coarse_band(post, tmp_path, case):
+    # every other point of the 50 MHz sweep leaves 100 MHz steps
+    copy_case(case, tmp_path, lambda name, lines: lines[:1] + lines[1::2] if name == "sp_band.txt" else lines)
+    code, figures, error = post("model.sp_bench", tmp_path)
+    assert code != 0 and not figures
+    assert "step of 1e+08 Hz from 6e+10" in error
+
+
+def test_sp_bench_fails_on_overlapping_sweeps(post, tmp_path, case):
+    band = (case("sp") / "sp_band.txt").read_text().splitlines()
+    copy_case(case, tmp_path, lambda name, lines: lines + band[1:3] if name == "sp_low.txt" else lines)
+    code, figures, error = post("model.sp_bench", tmp_path)
+    assert code != 0 and not figures
+    assert "sp_band.txt: starts at" in error
 
 
 def test_sp_bench_fails_on_garbled_or_missing_file(post, tmp_path, case):
     code, figures, error = post("model.sp_bench", tmp_path)
     assert code != 0 and not figures and "no such file" in error
 
-    lines = (case("sp") / "sp.txt").read_text().splitlines()
-    lines[50] = lines[50][:40]
-    (tmp_path / "sp.txt").write_text("\n".join(lines) + "\n")
+    copy_case(case, tmp_path, lambda name, lines: None if name == "sp_band.txt" else lines)
+    code, figures, error = post("model.sp_bench", tmp_path)
+    assert code != 0 and not figures and "sp_band.txt: no such file" in error
+
+    def garble(name, lines):
+        if name == "sp_band.txt":
+            lines[50] = lines[50][:40]
+        return lines
+
+    copy_case(case, tmp_path, garble)
     code, figures, error = post("model.sp_bench", tmp_path)
     assert code != 0 and not figures and "fields" in error
 
 
 def test_sp_bench_needs_all_four_parameters(post, tmp_path, case):
-    lines = (case("sp") / "sp.txt").read_text().splitlines()
-    text = "\n".join(" ".join(line.split()[:7]) for line in lines) + "\n"
-    (tmp_path / "sp.txt").write_text(text)
+    copy_case(case, tmp_path, lambda name, lines: [" ".join(line.split()[:7]) for line in lines])
     code, figures, error = post("model.sp_bench", tmp_path)
     assert code != 0 and "s_2_2" in error

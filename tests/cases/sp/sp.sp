@@ -11,5 +11,13 @@ sp lin 150 1e9 150e9
 set wr_vecnames
 set wr_singlescale
 wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* the same two-port in the three sweeps of the stability benches
+sp lin 237 1e9 60e9
+wrdata sp_low.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 699 60.05e9 94.95e9
+wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 221 95e9 150e9
+wrdata sp_high.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end
