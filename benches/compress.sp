@@ -20,11 +20,7 @@ xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
 
 .save v(rfout) i(vcc) v(vcc) v(iref) v(xdut.xdrv.e1) v(xdut.xdrv.e2) v(xdut.xdrv.xcore.x1) v(xdut.xdrv.xcore.x2) v(xdut.xdrv.c2) v(xdut.xdrv.c4)
 + v(xdut.xdrv.cb1) v(xdut.xdrv.cb2)
-+ @q.xdut.xdrv.xcore.xstage1.xc.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xc2.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage1.xd1.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xd2.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xc.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xc2.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xc3.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xd1.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xd2.qnpn13g2[ic]
-
++ i(l.xdut.xdrv.xinter.lwc2) i(l.xdut.xdrv.xout.lwc4)
 .control
 echo "f0_hz = 77e9"
 echo "rload_ohm = 50"
@@ -44,12 +40,9 @@ foreach pavs -30 -18 -14 -11 -8 -5 -2 1
   let vce2 = v(xdut.xdrv.xcore.x2) - v(xdut.xdrv.e2)
   let vcb1 = v(xdut.xdrv.c2) - v(xdut.xdrv.cb1)
   let vcb2 = v(xdut.xdrv.c4) - v(xdut.xdrv.cb2)
-  * stage currents at the collectors, common-base devices and dump cascodes
-  let ic1 = @q.xdut.xdrv.xcore.xstage1.xc.qnpn13g2[ic] + @q.xdut.xdrv.xcore.xstage1.xc2.qnpn13g2[ic]
-  let ic1 = ic1 + @q.xdut.xdrv.xcore.xstage1.xd1.qnpn13g2[ic] + @q.xdut.xdrv.xcore.xstage1.xd2.qnpn13g2[ic]
-  let ic2 = @q.xdut.xdrv.xcore.xstage2.xc.qnpn13g2[ic] + @q.xdut.xdrv.xcore.xstage2.xc2.qnpn13g2[ic]
-  let ic2 = ic2 + @q.xdut.xdrv.xcore.xstage2.xc3.qnpn13g2[ic]
-  let ic2 = ic2 + @q.xdut.xdrv.xcore.xstage2.xd1.qnpn13g2[ic] + @q.xdut.xdrv.xcore.xstage2.xd2.qnpn13g2[ic]
+  * stage currents at the collector feeds, outside the core
+  let ic1 = -i(l.xdut.xdrv.xinter.lwc2)
+  let ic2 = -i(l.xdut.xdrv.xout.lwc4)
   wrdata compress{$&level}.txt vout isup vsup pref vce1 vce2 vcb1 vcb2 ic1 ic2
   let level = level + 1
 end

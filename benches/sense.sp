@@ -23,67 +23,41 @@ rten2 en2 ten_s2 1k
 rdet ten_det 0 1k
 rref ten_ref 0 1k
 
-.save i(vpin) v(vcc)
-+ @q.xdut.xdrv.xcore.xstage1.xa1.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa2.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa3.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa4.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage1.xa5.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa6.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xa7.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xa1.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa2.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa3.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa4.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xa5.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa6.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa7.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa8.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xa9.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa10.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa11.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa12.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xa13.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa14.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa15.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa16.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xa17.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa18.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa19.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa20.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xa21.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xa22.qnpn13g2[ic]
+* the main units' collector current is the common-base devices' emitter current, read at the
+* stage's collector feed and base strap outside the core, so it holds on the extracted core too
+.save i(vpin) v(vcc) v(xdut.xdrv.s1) v(xdut.xdrv.s2) v(atest)
++ i(l.xdut.xdrv.xinter.lwc2) i(l.xdut.xdrv.lcb1) i(l.xdut.xdrv.xout.lwc4) i(l.xdut.xdrv.lcb2)
 
 .control
 tran 10p 2n
-let main = 0
-let main = main + @q.xdut.xdrv.xcore.xstage1.xa1.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage1.xa2.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage1.xa3.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage1.xa4.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage1.xa5.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage1.xa6.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage1.xa7.qnpn13g2[ic]
+let main = -i(l.xdut.xdrv.xinter.lwc2) - i(l.xdut.xdrv.lcb1)
+let drop = v(atest) - v(xdut.xdrv.s1)
 meas tran isense avg i(vpin) from=1n to=2n
 meas tran imain avg main from=1n to=2n
+meas tran drop1 avg drop from=1n to=2n
 let error = 100 * (isense * 7 / 2 / imain - 1)
 set error1 = "$&error"
+set dropv1 = "$&drop1"
 let vddv = mean(v(vcc))
 
 alter vten1 dc = 0
 alter vten2 dc = $&vddv
 tran 10p 2n
-let main = 0
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa1.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa2.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa3.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa4.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa5.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa6.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa7.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa8.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa9.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa10.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa11.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa12.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa13.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa14.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa15.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa16.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa17.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa18.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa19.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa20.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa21.qnpn13g2[ic]
-let main = main + @q.xdut.xdrv.xcore.xstage2.xa22.qnpn13g2[ic]
+let main = -i(l.xdut.xdrv.xout.lwc4) - i(l.xdut.xdrv.lcb2)
+let drop = v(atest) - v(xdut.xdrv.s2)
 meas tran isense avg i(vpin) from=1n to=2n
 meas tran imain avg main from=1n to=2n
-let error = 100 * (isense * 22 / 2 / imain - 1)
+meas tran drop2 avg drop from=1n to=2n
+let error = 100 * (isense * 20 / 4 / imain - 1)
 set error2 = "$&error"
+set dropv2 = "$&drop2"
 
-* worst of the two stages
+* worst of the two stages, by magnitude
 let first = $error1
 let second = $error2
 let worst = (abs(first) + abs(second) + abs(abs(first) - abs(second))) / 2
+echo "gate_drop_s1_v = $dropv1"
+echo "gate_drop_s2_v = $dropv2"
 echo "error_s1_pct = $error1"
 echo "error_s2_pct = $error2"
 echo "error_pct = $&worst"

@@ -16,8 +16,7 @@ rsrc src rfin 50
 rload rfout 0 50
 xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
 
-.save i(vcc) @q.xdut.xdrv.xcore.xstage1.xc.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage1.xc2.qnpn13g2[ic]
-+ @q.xdut.xdrv.xcore.xstage2.xc.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xc2.qnpn13g2[ic] @q.xdut.xdrv.xcore.xstage2.xc3.qnpn13g2[ic]
+.save i(vcc) i(l.xdut.xdrv.xinter.lwc2) i(l.xdut.xdrv.xout.lwc4)
 
 * the settled reference is the same run one microsecond later
 .tran 1n 2u 0 5n uic
@@ -25,9 +24,8 @@ xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
 .control
 run
 let isup = -i(vcc)
-let ic1 = @q.xdut.xdrv.xcore.xstage1.xc.qnpn13g2[ic] + @q.xdut.xdrv.xcore.xstage1.xc2.qnpn13g2[ic]
-let ic2 = @q.xdut.xdrv.xcore.xstage2.xc.qnpn13g2[ic] + @q.xdut.xdrv.xcore.xstage2.xc2.qnpn13g2[ic]
-let ic2 = ic2 + @q.xdut.xdrv.xcore.xstage2.xc3.qnpn13g2[ic]
+let ic1 = -i(l.xdut.xdrv.xinter.lwc2)
+let ic2 = -i(l.xdut.xdrv.xout.lwc4)
 
 meas tran isup_1us find isup at=1u
 meas tran ic1_1us find ic1 at=1u

@@ -8,7 +8,7 @@ import numpy as np
 
 # loop name, subcircuit, instance in the bench, device, terminal cut from its node
 LOOPS = [
-    ("mirror", "bias_mirror", "xcore.xmirror", "xqr", 1),
+    ("mirror", "bias_mirror", "xcore.xmirror", "xqc", 0),
     ("cas1", "bias_cascode", "xcore.xcas1", "xqs", 1),
     ("cas2", "bias_cascode", "xcore.xcas2", "xqs", 1),
 ]
