@@ -1,7 +1,8 @@
 cisdrive77 compression sweep at 77 GHz
 .include ../cells/cisdrive77.sp
 
-.param f0=77e9
+.param f0=77e9 cycles=40
+.csparam cycles={cycles}
 
 vcc vcc 0 {vdd}
 iref 0 iref 1m
@@ -24,13 +25,16 @@ xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
 .control
 echo "f0_hz = 77e9"
 echo "rload_ohm = 50"
+echo "level_cycles = $&cycles"
+let tstop = cycles/77e9
 set wr_vecnames
 set wr_singlescale
 let level = 1
-foreach pavs -30 -18 -14 -11 -8 -5 -2 1
+* the top level drives past saturation at the slow corners
+foreach pavs -30 -18 -14 -11 -8 -5 -1 4
   let amp = sqrt(8*50*1e-3*10^($pavs/10))
   alter @vsrc[sin] = [ 0 $&amp 77e9 ]
-  tran 0.2p 519.48p
+  tran 0.2p $&tstop
   echo "pavs_dbm = $pavs"
   let vout = v(rfout)
   let isup = -i(vcc)

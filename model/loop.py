@@ -6,12 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-# loop name, subcircuit, instance in the bench, device, terminal cut from its node
+# loop name, subcircuit, its instance in pa_core, device, terminal cut from its node
 LOOPS = [
-    ("mirror", "bias_mirror", "xcore.xmirror", "xqc", 0),
-    ("cas1", "bias_cascode", "xcore.xcas1", "xqs", 1),
-    ("cas2", "bias_cascode", "xcore.xcas2", "xqs", 1),
+    ("mirror", "bias_mirror", "xmirror", "xqc", 0),
+    ("cas1", "bias_cascode", "xcas1", "xqs", 1),
+    ("cas2", "bias_cascode", "xcas2", "xqs", 1),
 ]
+CORE = "pa_core"
 
 SWEEP = "ac dec 20 1e3 1e11"
 
@@ -105,11 +106,27 @@ def _first_word(line):
     return words[0].lower() if words else ""
 
 
+def _subckt_starts(lines, subckt):
+    return [k for k, line in enumerate(lines)
+            if _first_word(line) == ".subckt" and line.split()[1].lower() == subckt]
+
+
+def locate(text, subckt, instance, device):
+    """Where a loop's device lies: (subcircuit, device, path below the core's instance).
+
+    A schematic keeps the bias cells as subcircuits. An extracted core is one flat
+    subcircuit in which the device is named after its instance, as in xmirror_xqc.
+    """
+    lines = text.splitlines()
+    if _subckt_starts(lines, subckt):
+        return subckt, device, f".{instance}"
+    return CORE, f"{instance}_{device}", ""
+
+
 def insert_probe(text, subckt, device, terminal, probe):
     """Cut one terminal of a device from its node and put a Tian probe across the cut."""
     lines = text.splitlines()
-    starts = [k for k, line in enumerate(lines)
-              if _first_word(line) == ".subckt" and line.split()[1].lower() == subckt]
+    starts = _subckt_starts(lines, subckt)
     if len(starts) != 1:
         raise LoopError(f"subcircuit {subckt} found {len(starts)} times")
     start = starts[0]
@@ -189,17 +206,18 @@ def run():
     netlist = _path_from("SIGNOFF_NETLIST")
     folder = _path_from("SIGNOFF_DIR")
 
-    # one probe per cut, shared by every instance of the subcircuit
+    # one probe per cut, shared by every instance of a subcircuit
     text = netlist.read_text()
     probes = {}
-    for _, subckt, _, device, terminal in LOOPS:
-        key = (subckt, device, terminal)
+    loops = []
+    for name, subckt, instance, device, terminal in LOOPS:
+        where, named, below = locate(text, subckt, instance, device)
+        key = (where, named, terminal)
         if key not in probes:
             probe = f"tian{len(probes)}"
-            text, cut = insert_probe(text, subckt, device, terminal, probe)
+            text, cut = insert_probe(text, where, named, terminal, probe)
             probes[key] = (probe, cut)
-    loops = [(name, path, *probes[(subckt, device, terminal)])
-             for name, subckt, path, device, terminal in LOOPS]
+        loops.append((name, "xcore" + below, *probes[key]))
 
     cells = folder / "loop_cells.spice"
     cells.write_text(text)

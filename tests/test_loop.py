@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.loop import LoopError, insert_probe, loop_gain, phase_margin, read_wrdata
+from model.loop import LoopError, insert_probe, locate, loop_gain, phase_margin, read_wrdata
 
 FREQ = np.logspace(3, 11, 401)
 
@@ -163,3 +163,30 @@ def test_insert_probe():
 def test_insert_probe_missing(subckt, device):
     with pytest.raises(LoopError):
         insert_probe(NETLIST, subckt, device, 1, "tian0")
+
+
+FLAT = """.subckt pa_core B1 C2 IREF VCC GND
+Xmirror_xqc IREF n12 mirror_rc GND npn13G2 nx=1
+Xcas1_xqs CAS1 cas1_g GND GND npn13G2 nx=2
+.ends pa_core
+"""
+
+
+def test_locate_in_a_schematic_and_in_a_flat_extraction():
+    assert locate(NETLIST, "bias_mirror", "xmirror", "xqr") == ("bias_mirror", "xqr", ".xmirror")
+    assert locate(FLAT, "bias_mirror", "xmirror", "xqc") == ("pa_core", "xmirror_xqc", "")
+    assert locate(FLAT, "bias_cascode", "xcas1", "xqs") == ("pa_core", "xcas1_xqs", "")
+
+
+def test_insert_probe_in_a_flat_extraction():
+    text, cut = insert_probe(FLAT, *locate(FLAT, "bias_mirror", "xmirror", "xqc")[:2], 0, "tian0")
+    lines = text.splitlines()
+    assert cut == "iref_tian0"
+    assert "Xmirror_xqc iref_tian0 n12 mirror_rc GND npn13G2 nx=1" in lines
+    assert "vtian0 IREF iref_tian0 dc 0 ac 0" in lines
+
+
+def test_flat_extraction_without_the_device_fails():
+    where, device, _ = locate(FLAT, "bias_cascode", "xcas2", "xqs")
+    with pytest.raises(LoopError):
+        insert_probe(FLAT, where, device, 1, "tian0")

@@ -7,6 +7,7 @@ bload vcc 0 i = 0.04 + 0.02*tanh(10*v(amp))^2*(1 + sin(4*pi*77e9*time))
 .control
 echo f0_hz = 77e9
 echo rload_ohm = 50
+echo level_cycles = 40
 set wr_vecnames
 set wr_singlescale
 let k = 1
