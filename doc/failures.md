@@ -30,9 +30,44 @@ With one Nx=1 unit per milliamp and two Nx=10 common-base devices, stage 2 lost 
 
 Networks designed for the load lines at typical alone gave 20 dB of S21 at typical but only 7 to 8 dB at slow_hot, because the high-Q interstage transformation (about 120 ohm to 2 ohm) detuned with the slower devices. The element values were then chosen against all four corners at once (least S21, S11 in band, k of each stage and the driver, and the load lines at typical), which gave 21.0 dB at typical and 13.8 dB at slow_hot.
 
-## Sense error above its budget (open)
+## Sense error above its budget
 
-The sense row reads up to 8.1% at fast_cold over 10 draws, and 100 draws at tt give sigmas of 3.1% and 3.3% where about 1% was budgeted. The kit draws one area factor per npn13G2 instance, and at 1 mA per Nx (near ikf) that factor also moves beta. A base ballast degenerates the saturation-current part of the draw but not the beta part, so one unit alone reads 2.4% of sigma at a fixed base current and about 3.2% with its ballast. The wider ballast (rhigh w=1u l=64u, 0.6% of resistor sigma against 1.3%) helps only a little. Candidates are more sense units, emitter degeneration of the sense and main units, or a lower current density, each traded against gain at slow_hot.
+The first cut's sense row read up to 8.1% at fast_cold, with sigmas of 3.1 to 3.3% at tt over 100 draws. A run of 80 to 150 single units at fast_cold, each against its own draw of the kit's area factor, split the unit's sigma as follows.
+
+| unit at fast_cold | 0.25 mA | 0.5 mA | 0.75 mA | 1 mA |
+|---|---|---|---|---|
+| base voltage held (area part alone) | 10.9% | 10.2% | 9.0% | 9.7% |
+| base current held (beta part alone) | 1.1% | 2.0% | 2.7% | 3.0% |
+| ballast of 160 mV at tt, kit resistor | 3.0% | 4.3% | 4.0% | 4.5% |
+| ballast of 160 mV at tt, ideal resistor | 3.2% | 3.6% | 4.4% | 3.9% |
+
+Longer ballasts help at 1 mA (5.4%, 4.1% and 3.2% for 160, 320 and 480 mV at tt), but the ballast cannot grow. Beta runs from about 200 at slow_hot to about 2200 at fast_cold, so the 100 kohm ballast drops 0.50 V at slow_hot (the mirror's IREF node then sits at 2.0 V on a 2.375 V supply) and only 42 mV, about 2 VT, at fast_cold, where the area part is barely degenerated. Units of Nx=2 in place of Nx=1 read 4.6% against 5.4%, because the kit draws one area factor per instance whatever its Nx.
+
+The fix keeps the ballast and averages the draws: each stage-1 unit is three Nx=1 instances at 0.33 mA and each stage-2 unit two at 0.5 mA, sharing the unit's ballast and capacitor, with two sense units in stage 1 and four in stage 2. Forty draws at fast_cold read sigmas of 1.8% (stage 1) and 1.8 to 2.1% (stage 2). More sense units cost gain, because each dump cascode adds about 20 fF of substrate capacitance to the collector node: four sense units in stage 1 cost 4.5 dB of stage-1 gain at slow_hot, and dumps of Nx=2 or 3 cost more still.
+
+## Ground port that ngspice ties to node 0
+
+ngspice treats a node named GND as its global ground, even inside a subcircuit whose port carries that name. The core's ground strap of 4 pH between its GND port and the chip ground therefore modelled nothing, and the stages' emitters sat on an ideal ground. Each stage's emitter strap is now its own port (E1, E2) with its estimated inductance (1 pH and 0.5 pH) in the driver, and GND stands for the chip's ground plane.
+
+## Common-base base wire made stage 2 regenerative
+
+With the common-base bases joined to their bypass through the estimated wire (2.5 pH and 1.7 pH) in place of a short, the driver had k of -17.8 and |S22| of 1.08 at 75.5 GHz at fast_cold, and at tt it oscillated once the wire reached 5 pH. The 10 pF straight on CAS pulled the series resonance of the wire and the bypass down to about 35 GHz, so the base looked inductive across the band. A base stop resistor and a resistor in the wire made it worse. Only the 250 fF units beside the bases now sit on CAS, and the cascode-base bias's compensation capacitor sits behind 5.8 ohm, which brought the least k of the driver to 17 at fast_cold.
+
+## Device probes lost on the extracted core
+
+The sense, compress and start-up benches read currents from device probes inside the core (@q.xdut.xdrv.xcore.xstage1.xc.qnpn13g2[ic]). The flat extraction renames the devices and merges parallel ones, so every such bench failed on the drawn core. The stage currents are now read at the inductors outside the core: the collector feed (lwc2, lwc4) and the common-base base wire (lcb1, lcb2), whose sum in test mode is the main units' collector current.
+
+## Compression that steady drive takes back
+
+The 40-cycle compression row starts each level at the quiescent point. Long levels of 700 cycles at slow_hot showed the output falling by 0.3 to 0.4 dB near OP1dB (-8 dBm of drive) and by 1.0 dB at -2 dBm over the first 300 cycles, and the same with self-heating switched off in the stages, so the cause is electrical. Each unit's ballast holds its mean base current, and as the swing grows the mean collector current first rises with the junction's rectification and then, over the ballast's time constant of 1 to 2 ns, falls back to about its quiescent value. Three changes were tried.
+
+| attempt | what changed | steady output at slow_hot, 700 cycles | result |
+|---|---|---|---|
+| 1 | ballast halved (50 kohm) | 8.25 dBm at -2 dBm of drive, against 7.93 dBm | 0.3 dB back, while the unit's sigma at fast_cold rose from 5.4 to 6.1% |
+| 2 | units of several instances at lower density (the sense fix) | 5.74 dBm at -8 dBm, 0.41 dB under its 100-cycle figure | no change in the fall |
+| 3 | mirror reference driven from the stage-2 base bus through 60, 120 and 180 fF, so that the mirror holds a driven unit's mean current | 4.03, 3.90 and 3.77 dBm at -8 dBm, against 4.31 dBm undriven | worse, because a driven unit's mean current already returns to its quiescent value |
+
+A bias whose mean current rises with drive needs a common-mode path that lifts VB by the ballast's extra drop, or a detector-driven bias. An ideal current-controlled version of the first, fed from the stage-2 helper, lifted VB too slowly through the mirror's loop to settle within a long level, and a real one needs the IREF node to rise by 0.1 to 0.2 V at slow corners, where it already sits at 2.0 V. Neither was built, and the row's steady-state figures stay listed in signoff/pending.
 
 ## Carrier in the detector bias
 
