@@ -8,20 +8,20 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# stages, as in cells/stage1.sp and cells/stage2.sp
-PITCH = 8.0
-BALLAST = ("rhigh", 0.5, 32.0)
+# unit rows as in cells/stage1.sp and cells/stage2.sp, sense positions counted from 1
+# upper row tokens: b bypass unit, c common-base device, d dump cascode
+PITCH = 5.8
 COUPLING = 6.3
 BYPASS = 12.8
 STAGES = [
-    {"n": 1, "units": 9, "sense": 2, "risers": "right",
-     "upper": [8, 8, "dump", "dump", "bypass", "bypass", "bypass", "bypass", "decoupling"]},
-    {"n": 2, "units": 24, "sense": 2, "risers": "left", "reference": True,
-     "upper": ["decoupling"] + ["bypass"] * 8 + ["dump", "dump", 10, 10, 10]},
+    {"n": 1, "units": 9, "instances": 3, "sense": [3, 7], "ballast": 37.0, "feed": 19.0,
+     "cascodes": [8, 8], "upper": "bbcddcbb", "align": "centre"},
+    {"n": 2, "units": 24, "instances": 2, "sense": [4, 10, 15, 21], "ballast": 32.0, "feed": 9.5,
+     "cascodes": [10, 10, 10], "upper": "bbbbcbbcbbcdddd", "align": "right", "mirror": True},
 ]
 
-# mirror, as in cells/bias_mirror.sp: the reference unit and the helpers sit in the second stage's row
-REFERENCE_BALLAST = ("rhigh", 0.5, 64.0)
+# mirror as in cells/bias_mirror.sp, its reference and helpers at the centre of the second row
+REFERENCE = (2, 64.0)
 HELPERS = [(3, "VB1"), (8, "VB2")]
 MIRROR = [
     ("rhigh", 0.5, 22.0, "VCC", "N"),
@@ -33,9 +33,8 @@ MIRROR = [
     ("rppd", 2.0, 23.6, "VB2", "GND"),
     ("tap", "GND"),
 ]
-MIRROR_CAPS = [("N", 4), ("IREF", 64), ("VB1", 4), ("VB2", 8)]
 
-# cascode-base bias, as in cells/bias_cascode.sp; lower-case nets are its own
+# cascode-base bias as in cells/bias_cascode.sp, lower-case nets local to each instance
 CASCODE = [
     ("rhigh", 0.5, 22.0, "VCC", "h"),
     ("npn", 1, "h", "h", "l"),
@@ -49,17 +48,33 @@ CASCODE = [
     ("rhigh", 0.5, 5.2, "g", "GND"),
     ("npn", 2, "CAS", "g", "GND"),
     ("rppd", 2.0, 9.0, "VCC", "CAS"),
-    ("rsil", 10.0, 3.0, "CAS", "cb"),
-    ("rppd", 0.5, 19.0, "CAS", "D"),
+    ("rsil", 10.0, 7.0, "CAS", "comp"),
     ("tap", "GND"),
 ]
-CASCODE_CAPS = [("h", 8), ("CAS", 40), ("cb", 160)]
-SUPPLY_CAPS = [("VCC", 4)]
 
-# channel tracks below the stages, one a net
-TRACKS = ["GND", "VCC", "IREF", "VB1", "VB2", "RC", "N", "M", "CAS1", "CAS2", "S1", "S2", "D1", "D2",
-          "h", "l", "e", "p", "g", "cb"]
-PORTS_BELOW = ["IREF", "S1", "S2", "D1", "D2", "VCC"]
+# capacitors as net, side and count, every bottom plate on GND
+# IREF is split between the second row's ballasts and the bias rows, 10486 um2 in all
+OVER_BALLASTS = {1: [("VB1", 25.6, 1), ("VCC", 25.6, 1), ("VB2", 25.6, 2), ("D1", 12.8, 1), ("cas1.h", 18.3, 1)],
+                 2: [("N", 25.6, 1), ("IREF", 33.5, 5), ("cas2.h", 18.3, 1), ("D2", 12.8, 1)]}
+OVER_BIAS = [("cas1.comp", 66.0, 3), ("IREF", 49.37, 2), ("cas2.comp", 66.0, 3)]
+PORTS_BELOW = ["S1", "S2", "D1", "D2", "IREF", "VCC"]
+
+# heights in a row, from the centre line of its units
+Y_BUS = (-3.4, -1.4)
+Y_EMITTER = 0.8
+Y_CAP = -0.5 - COUPLING
+Y_BASE = -3.65
+Y_RES = -4.6
+Y_SENSE = (1.6, 2.2)
+Y_BAND = (3.4, 4.4)
+Y_CB = 7.8
+Y_DUMP_BASE = Y_CB - 2.8
+Y_BYPASS = 1.1
+Y_STRAPS = (Y_BYPASS + BYPASS - 0.46, Y_BYPASS + BYPASS + 1.18)
+Y_ZONE = -9.5
+TRACKS = 12
+# base tabs of a common-base device, this far past its last emitter
+TAB = 2.0
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134,
@@ -68,15 +83,19 @@ LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "
 CUTS = {"Metal1": ("Via1", 0.19, 0.48, 0.05), "Metal2": ("Via2", 0.19, 0.48, 0.05), "Metal3": ("Via3", 0.19, 0.48, 0.05),
         "Metal4": ("Via4", 0.19, 0.48, 0.05), "Metal5": ("TopVia1", 0.42, 0.84, 0.42), "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5)}
 NARROWEST = {"TopMetal1": 1.64, "TopMetal2": 2.0}
+HALF = {"Metal5": 0.6, "TopMetal2": 1.2}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("pa_core")
-pcells = {}
-tracks = {}
-report = {}
-overhead = []
-risers = []
+
+class Overfull(Exception):
+    pass
+
+
+def reset():
+    global layout, top, pcells, links, report, down, landings, risers
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pa_core")
+    pcells, links, report, down, landings, risers = {}, [], {}, [], [], []
 
 
 def snap(value):
@@ -91,7 +110,7 @@ def rect(layer, x1, y1, x2, y2):
 def cuts(metal, x1, y1, x2, y2):
     name, size, pitch, enclosure = CUTS[metal]
     counts = [max(1, int((span - 2 * enclosure - size) / pitch + 1e-6) + 1) for span in (x2 - x1, y2 - y1)]
-    left, bottom = [(a + b - (n - 1) * pitch - size) / 2 for a, b, n in zip((x1, y1), (x2, y2), counts)]
+    left, bottom = [snap((a + b - (n - 1) * pitch - size) / 2) for a, b, n in zip((x1, y1), (x2, y2), counts)]
     for i in range(counts[0]):
         for j in range(counts[1]):
             x, y = left + i * pitch, bottom + j * pitch
@@ -142,38 +161,36 @@ def via(metal, x, y):
     rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-# straps to the channel tracks
-def attach(net, x, y):
-    track = tracks[net]
-    rect("Metal3", x - 0.15, y, x + 0.15, track["y"] + math.copysign(0.15, track["y"] - y))
-    via("Metal3", x, track["y"])
-    track["xs"].append(x)
-    if y > track["y"]:
-        overhead.append(x)
+def ring(nx):
+    return 6.7 + (nx - 1) * 1.85
 
 
-def land(net, x, y, layer):
-    track = tracks[net]
-    half = {"Metal5": 0.6, "TopMetal1": 1.0, "TopMetal2": 1.2}[layer]
-    rect(layer, x - half, y, x + half, track["y"])
-    stack("Metal4", layer, x - half, track["y"] - 0.3, x + half, track["y"] + 0.3)
-    track["xs"].append(x)
-    risers.append(x)
+def clear(x, taken, gap):
+    while any(abs(x - other) < gap for other in taken):
+        x += 0.5
+    return x
 
 
-def npn_straps(cx, y, nets, up):
+# stubs and risers to the tracks, drawn once the tracks are packed
+def attach(net, x, y, layer="Metal3"):
+    links.append((net, x, y, layer))
+    if layer != "Metal3":
+        landings.append(x)
+
+
+def npn_straps(cx, y, nets):
     collector, base, emitter = nets
     rect("Metal2", cx + 0.25, y + 1.03, cx + 1.0, y + 1.23)
     via("Metal1", cx + 0.5, y + 1.13)
     via("Metal2", cx + 0.85, y + 1.13)
-    attach(collector, cx + 0.85, y + 1.13 - 0.25 * up)
+    attach(collector, cx + 0.85, y + 1.13)
     if base:
         rect("Metal2", cx - 0.375, y - 1.24, cx + 0.375, y - 1.04)
         via("Metal1", cx, y - 1.14)
         via("Metal2", cx, y - 1.14)
-        attach(base, cx, y - 1.14 - 0.15 * up)
+        attach(base, cx, y - 1.14)
     via("Metal2", cx - 0.75, y)
-    attach(emitter, cx - 0.75, y - 0.25 * up)
+    attach(emitter, cx - 0.75, y)
 
 
 def resistor_straps(kind, w, x, y, l, near, far):
@@ -182,13 +199,13 @@ def resistor_straps(kind, w, x, y, l, near, far):
     rect("Metal2", x + w / 2 - 0.375, ends[0] - 0.1, x + w / 2 + 0.375, ends[0] + 0.1)
     via("Metal1", x + w / 2, ends[0])
     via("Metal2", x + w / 2, ends[0])
-    attach(near, x + w / 2, ends[0] - 0.15)
+    attach(near, x + w / 2, ends[0])
     lane = x + w + 0.7
     rect("Metal1", x + 0.02, ends[1] - 0.13, lane + 0.15, ends[1] + 0.13)
     rect("Metal2", lane - 0.375, ends[1] - 0.1, lane + 0.375, ends[1] + 0.1)
     via("Metal1", lane, ends[1])
     via("Metal2", lane, ends[1])
-    attach(far, lane, ends[1] - 0.15)
+    attach(far, lane, ends[1])
 
 
 def item_lanes(item, x):
@@ -205,21 +222,21 @@ def bias_row(items, x, y_top, name):
 
     for item in items:
         kind = item[0]
-        # step past the stubs that come down from the stages, which share Metal3
-        while any(abs(lane - above) < 1.0 for lane in item_lanes(item, x) for above in overhead):
+        # step past the stubs that come down from the rows, which share Metal3
+        while any(abs(lane - above) < 1.0 for lane in item_lanes(item, x) for above in down):
             x += 0.5
         if kind == "npn":
             nx = item[1]
             cx, y = x + 3.35, y_top - 3.78
             npn(cx, y, nx)
-            npn_straps(cx, y, [net(word) for word in item[2:]], 1)
-            x += 6.7 + (nx - 1) * 1.85 + 1.3
+            npn_straps(cx, y, [net(word) for word in item[2:]])
+            x += ring(nx) + 1.3
         elif kind == "tap":
             place("ptap1", x, y_top - 1.0, w="1u", l="1u")
             via("Metal1", x + 0.5, y_top - 0.5)
             rect("Metal2", x + 0.15, y_top - 0.85, x + 0.85, y_top - 0.15)
             via("Metal2", x + 0.5, y_top - 0.5)
-            attach(net(item[1]), x + 0.5, y_top - 0.65)
+            attach(net(item[1]), x + 0.5, y_top - 0.5)
             x += 2.3
         else:
             w, l = item[1], item[2]
@@ -230,263 +247,349 @@ def bias_row(items, x, y_top, name):
     return x
 
 
-def sense_positions(units, sense):
-    half = [int((i + 0.5) * units / sense) for i in range(sense // 2)]
-    return sorted(half + [units // 2] * (sense % 2) + [units - 1 - p for p in half])
+def spot(lo, hi, gap=5.0):
+    x = lo
+    while x <= hi and any(abs(x - other) < gap for other in landings):
+        x += 0.5
+    assert x <= hi, "no room for a riser"
+    return x
 
 
-def ring(nx):
-    return 6.7 + (nx - 1) * 1.85
+# a run of capacitors joined on both plates
+def capacitors(net, side, count, x, y_top, toward):
+    for k in range(count):
+        mim(side, x + k * (side + 2.0), y_top - side)
+    right = x + count * (side + 2.0) - 2.0
+    if count > 1:
+        rect("TopMetal1", x + side - 0.5, y_top - side + 0.5, right - side + 0.5, y_top - 0.5)
+        rect("Metal5", x, y_top - side - 0.6, right, y_top + 0.6)
+    tap = spot(x + 1.5, right - 1.5)
+    edge = y_top - side if toward < 0 else y_top
+    cuts("TopMetal1", tap - 1.2, edge - toward * 0.6, tap + 1.2, edge - toward * 2.6)
+    attach(net, tap, edge - toward * 2.6, "TopMetal2")
+    attach("GND", spot(x, right), edge + toward * 0.3, "Metal5")
+    return right
+
+
+# runs of capacitors from left to right, split where a riser or a sense line passes
+def bank(caps, x, y_top, toward, keep, margin):
+    for net, side, count in caps:
+        side = snap(side)
+        while count:
+            while any(x - margin < k < x + side + margin for k in keep):
+                x += 0.5
+            run = 1
+            while run < count and not any(x - margin < k < x + run * (side + 2.0) + side + margin for k in keep):
+                run += 1
+            x = capacitors(net, side, run, x, y_top, toward) + 3.0
+            count -= run
+    return x - 3.0
+
+
+def upper_positions(spec):
+    nxs = iter(spec["cascodes"])
+    gaps = {"bb": 2.0, "bc": TAB + 3.28, "cb": TAB + 3.28, "cd": 5.8, "dc": 5.8, "dd": 5.8, "bd": 3.95, "db": 3.95}
+    items, face, prev = [], 0.0, None
+    for token in spec["upper"]:
+        left = face + gaps[prev + token] if prev else 0.0
+        if token == "b":
+            items.append(("b", left, left + BYPASS))
+            face = left + BYPASS
+        elif token == "c":
+            nx = next(nxs)
+            items.append(("c", left, left + (nx - 1) * 1.85, nx))
+            face = left + (nx - 1) * 1.85
+        else:
+            items.append(("d", left))
+            face = left
+        prev = token
+    return items
 
 
 def stage(spec, x0):
-    n = spec["n"]
-    sense = sense_positions(spec["units"], spec["sense"])
-    row = ["sense" if i in sense else "main" for i in range(spec["units"])]
-    if spec.get("reference"):
+    n, m = spec["n"], spec["instances"]
+    length = spec["ballast"]
+    y_vb = Y_RES - length - 1.2
+    row = ["sense" if k + 1 in spec["sense"] else "main" for k in range(spec["units"])]
+    if spec.get("mirror"):
         half = spec["units"] // 2
         row[half:half] = [("helper", *HELPERS[0]), "reference", ("helper", *HELPERS[1])]
-    slots = [PITCH if isinstance(item, str) else ring(item[1]) + PITCH - 6.7 for item in row]
-    pitch = BYPASS + 2.0
-    widths = {"bypass": pitch, "decoupling": pitch, "dump": PITCH + PITCH / 2}
-    upper = sum(widths.get(item, 0) or ring(item) + 1.3 for item in spec["upper"])
-    if spec["risers"] == "left":
-        lanes = [x0 + 0.6 + 3.0 * k for k in range(4)]
-        x_row = max(lanes[-1] + 5.0, lanes[-1] + 3.0 + upper - sum(slots))
-        x_upper = x_row + sum(slots) - 0.65 - upper
-    else:
-        x_row = x0
-        x_upper = x_row + 1.0
-        start = max(x_upper + upper, x_row + sum(slots)) + 3.0
-        lanes = [start + 0.6 + 3.0 * k for k in range(4)][::-1]
+    slots, x = [], x0
+    for item in row:
+        if item in ("main", "sense", "reference"):
+            width = (m if item != "reference" else REFERENCE[0]) * PITCH
+        else:
+            width = ring(item[1])
+        slots.append((item, x, width))
+        x += width
 
     # unit row
-    centres = [x_row + sum(slots[:k]) + (PITCH - 6.7) / 2 + 3.35 for k in range(len(row))]
-    units = [c for c, item in zip(centres, row) if item in ("main", "sense")]
-    first, last = units[0], units[-1]
-    kind, width, length = BALLAST
-    y_res = -4.6
-    y_vb = y_res - length - 1.2
-    y_cap = -0.5 - COUPLING
-    y_base = max(-0.5 - COUPLING / 2, y_res + 0.6)
-    for cx, item in zip(centres, row):
+    centres, sense, stacks = [], [], []
+    for item, x, width in slots:
         if item in ("main", "sense"):
-            npn(cx, 0, 1)
-            resistor(kind, width, length, cx - width / 2, y_res - length)
-            mim(COUPLING, cx - COUPLING / 2, y_cap)
-            rect("Metal1", cx - 0.23, y_res + 0.15, cx + 0.23, -1.02)
-            stack("Metal1", "Metal5", cx - 0.3, y_base - 0.3, cx + 0.3, y_base + 0.3)
-            cuts("Metal2", cx - 0.925, -0.785, cx + 0.925, 0.77)
-            rect("Metal1", cx - 0.23, y_vb - 0.3, cx + 0.23, y_res - length - 0.15)
-            stack("Metal1", "Metal2", cx - 0.3, y_vb - 0.3, cx + 0.3, y_vb + 0.3)
-            if item == "main":
-                rect("Metal1", cx - 0.23, 1.01, cx + 0.23, 4.6)
-                stack("Metal1", "Metal4", cx - 0.3, 4.0, cx + 0.3, 4.6)
-            else:
-                rect("Metal1", cx - 0.23, 1.01, cx + 0.23, 2.6)
-                cuts("Metal1", cx - 0.23, 2.0, cx + 0.23, 2.6)
+            instances = [x + (j + 0.5) * PITCH for j in range(m)]
+            u = x + width / 2
+            centres.append(u)
+            for c in instances:
+                npn(c, 0, 1)
+                cuts("Metal2", c - 0.925, -0.785, c + 0.925, 0.77)
+                if item == "main":
+                    rect("Metal1", c - 0.15, 1.01, c + 0.15, Y_BAND[0] + 0.6)
+                    stack("Metal1", "Metal4", c - 0.3, Y_BAND[0], c + 0.3, Y_BAND[0] + 0.6)
+                    stacks.append(c)
+                else:
+                    rect("Metal1", c - 0.15, 1.01, c + 0.15, Y_SENSE[1])
+                    cuts("Metal1", c - 0.15, Y_SENSE[0], c + 0.15, Y_SENSE[1])
+            rect("Metal1", instances[0] - 0.975, -1.26, instances[-1] + 0.975, -1.02)
+            resistor("rhigh", 0.5, length, u - 0.25, Y_RES - length)
+            mim(COUPLING, u - COUPLING / 2, Y_CAP)
+            rect("Metal1", u - 0.23, Y_RES + 0.15, u + 0.23, -1.02)
+            stack("Metal1", "Metal5", u - 0.3, Y_BASE - 0.3, u + 0.3, Y_BASE + 0.3)
+            rect("Metal1", u - 0.23, y_vb - 0.3, u + 0.23, Y_RES - length - 0.15)
+            stack("Metal1", "Metal2", u - 0.3, y_vb - 0.3, u + 0.3, y_vb + 0.3)
+            if item == "sense":
+                sense.extend(instances)
         elif item == "reference":
-            npn(cx, 0, 1)
-            kind_r, width_r, length_r = REFERENCE_BALLAST
-            rect("Metal1", cx - 0.23, y_res + 0.15, cx + 0.23, -1.02)
-            rect("Metal1", cx - 2.48, y_res + 0.15, cx + 2.48, y_res + 0.41)
+            instances = [x + (j + 0.5) * PITCH for j in range(REFERENCE[0])]
+            r = x + width / 2
+            for c in instances:
+                npn(c, 0, 1)
+            rect("Metal1", instances[0] - 0.975, -1.26, instances[-1] + 0.975, -1.02)
+            rect("Metal1", instances[0] - 0.925, 1.01, instances[-1] + 0.925, 1.25)
+            rect("Metal2", instances[0], -0.785, instances[-1], 0.77)
+            npn_straps(instances[0], 0, ["RC", None, "GND"])
+            rect("Metal1", r - 0.23, Y_RES + 0.15, r + 0.23, -1.02)
+            rect("Metal1", r - 1.23, Y_RES + 0.15, r + 1.23, Y_RES + 0.41)
             for side, vb in ((-1, "VB1"), (1, "VB2")):
-                x_r = cx + side * 2.25
-                resistor(kind_r, width_r, length_r, x_r - width_r / 2, y_res - length_r)
-                rect("Metal2", x_r - 0.375, y_res - length_r - 0.38, x_r + 0.375, y_res - length_r - 0.18)
-                via("Metal1", x_r, y_res - length_r - 0.28)
-                via("Metal2", x_r, y_res - length_r - 0.28)
-                attach(vb, x_r, y_res - length_r - 0.13)
-            npn_straps(cx, 0, ["RC", None, "GND"], -1)
+                x_r, bottom = r + side * 1.0, Y_RES - REFERENCE[1]
+                resistor("rhigh", 0.5, REFERENCE[1], x_r - 0.25, bottom)
+                rect("Metal2", x_r - 0.375, bottom - 0.38, x_r + 0.375, bottom - 0.18)
+                via("Metal1", x_r, bottom - 0.28)
+                via("Metal2", x_r, bottom - 0.28)
+                attach(vb, x_r, bottom - 0.28)
         else:
+            cx = x + 3.35
             npn(cx, 0, item[1])
-            npn_straps(cx, 0, ["VCC", "IREF", item[2]], -1)
+            npn_straps(cx, 0, ["VCC", "IREF", item[2]])
+    first, last = slots[0][1] + PITCH / 2, slots[-1][1] + slots[-1][2] - PITCH / 2
+    lo, hi = slots[0][1], slots[-1][1] + slots[-1][2]
 
     # emitter strap, bridged on Metal4 past the mirror's devices
-    others = [c for c, item in zip(centres, row) if item not in ("main", "sense")]
+    others = [(x, x + width) for item, x, width in slots if item not in ("main", "sense")]
     if others:
-        left = max(c for c in units if c < others[0])
-        right = min(c for c in units if c > others[0])
-        rect("Metal3", first - 3, -1.5, left + 3, 1.5)
-        rect("Metal3", right - 3, -1.5, last + 3, 1.5)
-        rect("Metal4", left + 1, -1.5, right - 1, 1.5)
-        cuts("Metal3", left + 1, -1.5, left + 3, 1.5)
-        cuts("Metal3", right - 3, -1.5, right - 1, 1.5)
+        left, right = others[0][0] - PITCH / 2, others[-1][1] + PITCH / 2
+        rect("Metal3", first - 3, -Y_EMITTER, left + 3, Y_EMITTER)
+        rect("Metal3", right - 3, -Y_EMITTER, last + 3, Y_EMITTER)
+        rect("Metal4", left + 1, -Y_EMITTER, right - 1, Y_EMITTER)
+        cuts("Metal3", left + 1, -Y_EMITTER, left + 3, Y_EMITTER)
+        cuts("Metal3", right - 3, -Y_EMITTER, right - 1, Y_EMITTER)
     else:
-        rect("Metal3", first - 3, -1.5, last + 3, 1.5)
+        rect("Metal3", first - 3, -Y_EMITTER, last + 3, Y_EMITTER)
     label("Metal3", f"E{n}", first - 2, 0)
 
-    # base bus, collector band, sense strap and ballast feed
-    rect("TopMetal1", first - COUPLING / 2, y_cap, last + COUPLING / 2, -0.5)
-    rect("Metal4", first - 3, 3.9, last + 3, 5.0)
-    rect("Metal2", min(lanes[0], first) - 0.6, 2.0, max(lanes[0], last) + 0.6, 2.6)
-    stack("Metal2", "Metal5", lanes[0] - 0.6, 1.7, lanes[0] + 0.6, 2.9)
+    # base bus, collector band and ballast feed
+    rect("TopMetal1", centres[0] - COUPLING / 2, Y_BUS[0], centres[-1] + COUPLING / 2, Y_BUS[1])
+    rect("Metal4", first - 3, Y_BAND[0], last + 3, Y_BAND[1])
     rect("Metal2", first - 3, y_vb - 0.5, last + 3, y_vb + 0.5)
-    stack("Metal2", "Metal3", first - 0.3, y_vb - 0.3, first + 0.3, y_vb + 0.3)
-    attach(f"VB{n}", first, y_vb + 0.3)
+    stack("Metal2", "Metal3", centres[0] - 3.5, y_vb - 0.3, centres[0] - 2.9, y_vb + 0.3)
+    attach(f"VB{n}", centres[0] - 3.2, y_vb)
 
     # common-base row over the collector band
-    y = 13.0
-    x = x_upper
-    cascodes, bypass, dumps = [], [], []
-    for item in spec["upper"]:
-        if item in ("bypass", "decoupling"):
-            mim(BYPASS, x + 0.6, y - 11.3)
-            rect("Metal5", x + 2.0, y, x + 4.0, y + 8.0)
-            if item == "bypass":
-                rect("TopMetal1", x + 2.0, y, x + 4.0, y + 8.0)
-                bypass.append((x + 0.6, x + 0.6 + BYPASS))
-            else:
-                decoupling = x + 0.6 + BYPASS / 2
-            x += pitch
-        elif item == "dump":
-            cx = x + 4.0
-            cx = min([(a + b) / 2 for a, b in zip(units, units[1:]) if (a + b) / 2 >= cx] or [cx])
-            npn(cx, y, 1)
-            rect("Metal2", cx - 0.3, 2.0, cx + 0.3, y - 0.6)
-            dumps.append(cx)
-            x = cx + 4.0
+    items = upper_positions(spec)
+    outer = {"b": (0.0, 0.0), "c": (3.35, 3.35), "d": (3.35, 3.35 + 4.5 * (spec["align"] == "right"))}
+    extent = (items[0][1] - outer[items[0][0]][0], items[-1][2 if items[-1][0] != "d" else 1] + outer[items[-1][0]][1])
+    shift = (lo + hi) / 2 - sum(extent) / 2 if spec["align"] == "centre" else hi - extent[1]
+    bypass, cascodes, dumps = [], [], []
+    for item in items:
+        if item[0] == "b":
+            left = item[1] + shift
+            mim(BYPASS, left, Y_BYPASS)
+            bypass.append((left, left + BYPASS))
+        elif item[0] == "c":
+            cx, end, nx = item[1] + shift, item[2] + shift, item[3]
+            npn(cx, Y_CB, nx)
+            # take the emitters from the lower half of the pad, which keeps X away from the collector
+            rect("Metal3", cx - 0.925, Y_CB - 0.785, end + 0.925, Y_CB - 0.1)
+            cuts("Metal2", cx - 0.925, Y_CB - 0.785, end + 0.925, Y_CB - 0.1)
+            cuts("Metal3", cx - 0.925, Y_CB - 0.785, end + 0.925, Y_CB - 0.1)
+            rect("Metal4", cx - 0.925, Y_BAND[0], end + 0.925, Y_CB - 0.1)
+            rect("Metal1", cx - TAB - 1.64, Y_CB - 1.26, end + TAB + 1.64, Y_CB - 1.02)
+            for x1 in (cx - TAB - 1.64, end + TAB):
+                stack("Metal1", "TopMetal1", x1, Y_CB - 1.96, x1 + 1.64, Y_CB - 0.32)
+            cascodes.append((cx, end))
         else:
-            cx, end = x + 3.35, x + 3.35 + (item - 1) * 1.85
-            assert first - 3 < cx - 0.925 and end + 0.925 < last + 3, "common-base device off the collector band"
-            npn(cx, y, item)
-            rect("Metal3", cx - 0.925, y - 0.785, end + 0.925, y + 0.77)
-            cuts("Metal2", cx - 0.925, y - 0.785, end + 0.925, y + 0.77)
-            cuts("Metal3", cx - 0.925, y - 0.785, end + 0.925, y + 0.77)
-            rect("Metal4", cx - 0.925, 5.0, end + 0.925, y + 0.77)
+            dumps.append(item[1] + shift)
 
-            rect("Metal1", cx - 0.975, y - 2.6, end + 0.975, y - 1.02)
-            rect("Metal2", cx - 0.975, y - 2.6, end + 0.975, y - 2.0)
-            cuts("Metal1", cx - 0.975, y - 2.6, end + 0.975, y - 2.0)
-            cuts("Metal2", cx - 0.975, y - 2.6, end + 0.975, y - 2.0)
-            cascodes.append((cx - 0.975, end + 0.975))
-            x += ring(item) + 1.3
-    report[f"stage{n}_bypass_um"] = [round(min(abs(a - b) for a in base for b in cap), 2) for base in cascodes
-                                     for cap in [min(bypass, key=lambda cap: min(abs(a - b) for a in base for b in cap))]]
+    # dump emitters come down to the sense strap past the collector stacks of the units
+    emitters = []
+    for d in dumps:
+        npn(d, Y_CB, 1)
+        rect("Metal1", d - 0.75, Y_DUMP_BASE - 0.15, d - 0.45, Y_CB - 1.1)
+        e = next(d + offset for offset in (0.5, -0.5, 0.0) if all(abs(d + offset - c) >= 0.71 for c in stacks))
+        rect("Metal2", e - 0.2, Y_SENSE[0], e + 0.2, Y_CB - 0.5)
+        emitters.append(e)
 
-    # straps along the row: bases, collectors, bypass, ground, dump bases
-    near = [edge for pair in bypass + cascodes for edge in pair]
-    rect("Metal3", min(near), y - 2.6, max(near), y - 2.0)
-    label("Metal3", f"CB{n}", cascodes[0][0] + 0.5, y - 2.3)
-    ends = sorted([lanes[-1], min(edge for pair in bypass for edge in pair), max(edge for pair in bypass for edge in pair)])
-    # one narrow Metal1 strap and a single stack join the collectors, because the interstage match
-    # absorbs only a few femtofarads on C2 and every wider or higher strap adds its edges
-    collectors = [a for a, _ in cascodes] + [d - 0.925 for d in dumps] + [b for _, b in cascodes] + [d + 0.925 for d in dumps]
-    rect("Metal1", min(collectors), y + 1.2, max(collectors), y + 1.9)
-    tap = (min(collectors) + max(collectors)) / 2 if spec["risers"] == "right" else max(collectors) - 1.2
-    stack("Metal1", "TopMetal2", tap - 1.2, y + 1.2, tap + 1.2, y + 3.2)
-    rect("Metal5", ends[0] - 1.4, y + 6.0, ends[-1] + 1.4, y + 8.0)
-    rect("TopMetal1", min(lanes[2] - 1.0, ends[0] + 1.4), y + 6.0, max(lanes[2] + 1.0, ends[-1] - 1.4), y + 8.0)
-    stack("Metal5", "TopMetal1", lanes[2] - 1.0, y + 6.0, lanes[2] + 1.0, y + 8.0)
-    label("TopMetal1", f"CAS{n}", lanes[2], y + 7.0)
-    label("Metal5", "GND", lanes[3], y + 7.0)
-    rect("Metal1", min(dumps + [lanes[1]]) - 0.975, y - 1.26, max(dumps + [lanes[1]]) + 0.975, y - 1.02)
-    stack("Metal1", "TopMetal1", lanes[1] - 1.0, y - 1.8, lanes[1] + 1.0, y + 0.2)
-    rect("TopMetal1", min(lanes[1], decoupling) - 1.0, y - 1.8, max(lanes[1], decoupling) + 1.0, y + 0.2)
+    # base-to-bypass distances, from the end of each base contact to the nearest bypass unit
+    report[f"stage{n}_bypass_um"] = [round(min(min(abs(cx - 0.975 - b), abs(a - end - 0.975)) for a, b in bypass), 2)
+                                     for cx, end in cascodes]
 
-    # risers to the channel
-    land(f"S{n}", lanes[0], 2.3, "Metal5")
-    land(f"D{n}", lanes[1], y - 0.8, "Metal5")
-    land(f"CAS{n}", lanes[2], y + 7.0, "Metal5")
-    land("GND", lanes[3], y + 7.0, "Metal5")
-    report[f"stage{n}_row_um"] = round(last - first + 6.7, 2)
-    return {"first": first, "last": last, "y_cap": y_cap, "lanes": lanes, "top": y + 8.0,
-            "collector": (tap, y + 1.2, y + 3.2), "right": max(last + 3.75, x, max(lanes) + 0.6)}
+    # base straps between the tabs, then the collectors
+    # the collectors are joined by a thin Metal1 strap between the devices' own bars and one small stack,
+    # because C2 is the node where the driver's gain is most sensitive to capacitance
+    tabs = [x for cx, end in cascodes for x in (cx - TAB - 0.82, end + TAB + 0.82)]
+    for a, b in zip(tabs[1::2], tabs[2::2]):
+        rect("Metal3", a, Y_CB - 2.2, b, Y_CB - 1.9)
+    label("TopMetal1", f"CB{n}", tabs[0], Y_CB - 1.14)
+    ends = [x for a, b in cascodes + [(d, d) for d in dumps] for x in (a - 0.925, b + 0.925)]
+    if spec["align"] == "centre":
+        tap = (dumps[0] + dumps[-1]) / 2
+    else:
+        tap = dumps[-1] + 3.35 + 1.5
+        ends.append(tap + 0.3)
+    rect("Metal1", min(ends), Y_CB + 1.05, max(ends), Y_CB + 1.35)
+    stack("Metal1", "TopMetal2", tap - 0.3, Y_CB + 1.05, tap + 0.3, Y_CB + 1.35)
+
+    # risers: sense strap, dump bases, bypass top and bottom plates
+    # a riser on Metal5 passes the row between the units' capacitors, and clear of the upper row
+    edge = COUPLING / 2 + 0.6 + 0.21 + 0.6
+    gaps = [a + edge + 0.5 * k for a, b in zip(centres, centres[1:]) if b - a < 2 * PITCH * m
+            for k in range(int((b - a - 2 * edge) / 0.5) + 1)] + [lo - 2.0]
+    blocked = [(a - 1.5, b + 1.5) for a, b in bypass] + [(cx - TAB - 2.2, end + TAB + 2.2) for cx, end in cascodes]
+
+    def gap_near(x, extra=(), keep=()):
+        free = [g for g in gaps if all(not a < g < b for a, b in blocked)
+                and all(abs(g - r) >= 3.0 for r in risers + list(extra)) and all(abs(g - t) >= 1.0 for t in keep)]
+        return min(free, key=lambda g: abs(g - x))
+
+    x_d = gap_near((dumps[0] + dumps[-1]) / 2, keep=emitters)
+    rect("Metal1", min(dumps + [x_d]) - 0.75, Y_DUMP_BASE - 0.15, max(dumps + [x_d]) + 0.3, Y_DUMP_BASE + 0.15)
+    stack("Metal1", "Metal5", x_d - 0.3, Y_DUMP_BASE - 0.3, x_d + 0.3, Y_DUMP_BASE + 0.3)
+    attach(f"D{n}", x_d, Y_DUMP_BASE, "Metal5")
+    risers.append(x_d)
+    x_s = gap_near((sense[0] + sense[-1]) / 2)
+    stack("Metal2", "Metal5", x_s - 0.6, Y_SENSE[0], x_s + 0.6, Y_SENSE[1])
+    attach(f"S{n}", x_s, Y_SENSE[1], "Metal5")
+    risers.append(x_s)
+    strap = sense + [x_s] + emitters
+    rect("Metal2", min(strap) - 0.6, Y_SENSE[0], max(strap) + 0.6, Y_SENSE[1])
+
+    # plate straps on each side of the collector tap, so that C2 crosses none of them
+    for group in ([b for b in bypass if b[1] < tap], [b for b in bypass if b[0] > tap]):
+        if not group:
+            continue
+        toward = -1 if group[-1][1] < tap else 1
+        outer, inner = (group[0][0], group[-1][1]) if toward < 0 else (group[-1][1], group[0][0])
+        x_gnd = gap_near(outer + toward * 1.0)
+        x_cas = gap_near(x_gnd + toward * 3.0, [x_gnd])
+        assert toward * (x_cas - x_gnd) > 0 and toward * (x_gnd - outer) > 0, "plate risers inside the upper row"
+        rect("TopMetal1", x_cas + toward * 1.0, Y_STRAPS[0], inner, Y_STRAPS[1])
+        rect("Metal5", x_gnd + toward * 0.6, Y_STRAPS[0], inner - toward * 0.6, Y_STRAPS[1])
+        stack("Metal5", "TopMetal1", x_cas - 1.0, Y_STRAPS[0], x_cas + 1.0, Y_STRAPS[1])
+        attach(f"CAS{n}", x_cas, Y_STRAPS[0] + 0.5, "Metal5")
+        attach("GND", x_gnd, Y_STRAPS[0] + 0.5, "Metal5")
+        risers.extend([x_cas, x_gnd])
+    label("TopMetal1", f"CAS{n}", x_cas, Y_STRAPS[0] + 0.82)
+    label("Metal5", "GND", x_gnd, Y_STRAPS[0] + 0.82)
+
+    report[f"stage{n}_row_um"] = round(hi - lo, 2)
+    return {"lo": lo, "hi": hi, "centres": centres, "y_vb": y_vb, "tap": tap,
+            "right": max(hi, bypass[-1][1] + 0.6, tap + 1.0), "sense": x_s}
 
 
-MIM_MOST = 70.0
+def build(path, gap):
+    reset()
 
+    # rows
+    first = stage(STAGES[0], 2.0)
+    second = stage(STAGES[1], first["hi"] + gap)
+    right = max(second["right"], second["hi"]) + 1.0
+    y_top = Y_STRAPS[1]
+    for spec, lo, hi in ((STAGES[0], first["lo"], second["lo"] - 2.0), (STAGES[1], second["lo"], second["hi"])):
+        if bank(OVER_BALLASTS[spec["n"]], lo + 1.0, Y_ZONE, -1, risers, 2.0) > hi:
+            raise Overfull
 
-def bank(caps, x_left, x_right, y_top, shelf_gap=4.0):
-    x, y, depth, shelf = x_left, y_top, 0.0, 0
-    for net, area in caps:
-        count = math.ceil(area / MIM_MOST ** 2)
-        side = snap(math.sqrt(area / count))
-        cols = count if count <= 2 else math.ceil(count / 2)
-        rows = math.ceil(count / cols)
-        width, height = cols * (side + 2.0), rows * (side + 2.0)
-        if x + width > x_right:
-            x, y, depth, shelf = x_left, y - depth - shelf_gap, 0.0, shelf + 1
-        for k in range(count):
-            left, cell_top = x + (k % cols) * (side + 2.0), y - 1.0 - (k // cols) * (side + 2.0)
-            mim(side, left + 1.0, cell_top - side - 1.0)
-            rect("TopMetal1", left, cell_top - side - 2.0, left + side + 2.0, cell_top)
-            rect("Metal5", left, cell_top - side - 2.0, left + side + 2.0, cell_top)
-        rect("Metal5", x_left - 3.0, y - 1.0, x + width, y + 1.0)
-        riser = x + 3.0
-        while any(abs(riser - other) < 5.0 for other in risers):
-            riser += 1.0
-        cuts("TopMetal1", riser - 1.2, y - 5.0, riser + 1.2, y - 1.0)
-        land(net, riser, y - 5.0, "TopMetal2")
-        x += width + shelf_gap
-        depth = max(depth, height + 2.6)
-    rect("Metal5", x_left - 4.2, y - 1.0, x_left - 3.0, y_top + 1.0)
-    land("GND", x_left - 3.6, y_top, "Metal5")
-    return y - depth
+    # bias rows below the tracks, with the large capacitors over them
+    down.extend(x for net, x, y, layer in links if layer == "Metal3")
+    y_ch = min(first["y_vb"], second["y_vb"]) - 1.0
+    y_rows = min(y_ch - 1.5 * TRACKS - 1.0, Y_RES - REFERENCE[1] - 2.0)
+    x = bias_row(CASCODE + [("rppd", 0.5, STAGES[0]["feed"], "CAS", "D")], 2.0, y_rows, "cas1")
+    x = bias_row(MIRROR, max(x + 4.0, second["lo"] + 20.0), y_rows, "mirror")
+    bias_row(CASCODE + [("rppd", 0.5, STAGES[1]["feed"], "CAS", "D")], max(x + 4.0, right - 110.0), y_rows, "cas2")
+    # the sense lines come straight down from their risers, between the capacitors
+    y_caps = y_rows - 1.5
+    sense = [first["sense"], second["sense"]]
+    if bank(OVER_BIAS, 1.0, y_caps, 1, sense, 6.0) > right:
+        raise Overfull
+    bottom = y_caps - max(snap(side) for _, side, _ in OVER_BIAS) - 2.0
 
-
-def build(path):
-    y_ch = min(-4.6 - BALLAST[2] - 2.0, -4.6 - REFERENCE_BALLAST[2] - 0.6) - 2.0
-    names = [name for name in TRACKS if not name.islower()]
-    names += [f"{block}.{name}" for block in ("cas1", "cas2") for name in TRACKS if name.islower()]
-    for k, name in enumerate(names):
-        tracks[name] = {"y": y_ch - 0.5 - 1.5 * k, "xs": []}
-    y_rows = y_ch - 1.5 * len(names) - 1.0
-
-    # stages
-    first = stage(STAGES[0], 0.0)
-    second = stage(STAGES[1], first["right"] + 10.0)
-    right = second["right"] + 3.0
-    y_top = first["top"] + 2.0
-
-    # bias rows below the channel, then the capacitor bank
-    x = bias_row(CASCODE, 2.0, y_rows, "cas1")
-    x = bias_row(MIRROR, x + 4.0, y_rows, "mirror")
-    bias_row(CASCODE, x + 4.0, y_rows, "cas2")
-    lowest = y_rows - max(item[2] for item in CASCODE + MIRROR if item[0] in ("rhigh", "rppd", "rsil")) - 3.0
-    unit = BYPASS ** 2
-    caps = ([("cas1." + net if net.islower() else "CAS1", m * unit) for net, m in CASCODE_CAPS] + [(net, m * unit) for net, m in MIRROR_CAPS]
-            + [("cas2." + net if net.islower() else "CAS2", m * unit) for net, m in CASCODE_CAPS] + [(net, m * unit) for net, m in SUPPLY_CAPS])
-    bottom = bank(caps, 6.0, right, lowest - 4.0) - 3.0
-
-    # ports below, on TopMetal2
+    # ports below
     for net in PORTS_BELOW:
-        x = min(tracks[net]["xs"]) - 8.0
-        while any(abs(x - other) < 5.0 for other in risers):
-            x += 1.0
-        land(net, x, bottom, "TopMetal2")
-        label("TopMetal2", net, x, bottom + 1.0)
+        layer = "Metal5" if net.startswith("S") else "TopMetal2"
+        if net.startswith("S"):
+            x = sense[int(net[1]) - 1]
+        else:
+            x = clear(max(1.5, min(x for other, x, _, _ in links if other == net) - 6.0), landings, 5.0)
+        attach(net, x, bottom, layer)
+        label(layer, net, x, bottom + 1.0)
 
-    # channel tracks
-    for name, track in tracks.items():
-        if track["xs"]:
-            rect("Metal4", min(track["xs"]) - 1.3, track["y"] - 0.3, max(track["xs"]) + 1.3, track["y"] + 0.3)
-    label("Metal4", "GND", min(tracks["GND"]["xs"]), tracks["GND"]["y"])
+    # tracks, packed by extent
+    spans = {}
+    for net, x, _, _ in links:
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+    ends, tracks = [], {}
+    for net in sorted(spans, key=lambda net: (net != "GND", spans[net][0])):
+        lo, hi = spans[net]
+        k = next((k for k, end in enumerate(ends) if end + 3.0 < lo), len(ends))
+        ends[k:k + 1] = [hi]
+        tracks[net] = y_ch - 0.5 - 1.5 * k
+        rect("Metal4", lo - 1.3, tracks[net] - 0.3, hi + 1.3, tracks[net] + 0.3)
+    assert len(ends) <= TRACKS, f"{len(ends)} tracks"
+    label("Metal4", "GND", spans["GND"][0], tracks["GND"])
+    for net, x, y, layer in links:
+        track = tracks[net]
+        if layer == "Metal3":
+            toward = math.copysign(1.0, track - y)
+            rect("Metal3", x - 0.15, y - 0.25 * toward, x + 0.15, track + 0.15 * toward)
+            via("Metal3", x, track)
+        else:
+            rect(layer, x - HALF[layer], y, x + HALF[layer], track)
+            stack("Metal4", layer, x - HALF[layer], track - 0.3, x + HALF[layer], track + 0.3)
 
     # radio-frequency ports
-    rect("TopMetal1", -2.0, first["y_cap"], first["first"], -0.5)
-    label("TopMetal1", "B1", -1.0, first["y_cap"] / 2 - 0.25)
-    feed = second["lanes"][-1] + 2.6
-    rect("TopMetal1", feed - 1.2, second["y_cap"], second["first"], -0.5)
-    stack("TopMetal1", "TopMetal2", feed - 1.2, second["y_cap"], feed + 1.2, -0.5)
-    rect("TopMetal2", feed - 1.2, second["y_cap"], feed + 1.2, y_top)
+    rect("TopMetal1", 0.0, Y_BUS[0], first["centres"][0] - COUPLING / 2, Y_BUS[1])
+    label("TopMetal1", "B1", 0.5, sum(Y_BUS) / 2)
+    feed = second["centres"][0] - COUPLING / 2 - 0.6 - 1.2
+    rect("TopMetal1", feed - 1.2, Y_BUS[0], second["centres"][0], Y_BUS[1])
+    stack("TopMetal1", "TopMetal2", feed - 1.2, Y_BUS[0], feed + 1.2, Y_BUS[1])
+    rect("TopMetal2", feed - 1.2, Y_BUS[0], feed + 1.2, y_top)
     label("TopMetal2", "B3", feed, y_top - 1.0)
-    tap, low, high = first["collector"]
-    rect("TopMetal2", tap - 1.2, low, tap + 1.2, y_top)
-    label("TopMetal2", "C2", tap, y_top - 1.0)
-    feeds = {"B1": first["first"] + 2.0, "C2": y_top - low, "B3": y_top - second["y_cap"] / 2 + second["first"] - feed}
-    end, low, high = second["collector"]
-    rect("TopMetal2", end - 1.2, low, right, high)
-    label("TopMetal2", "C4", right - 1.0, (low + high) / 2)
+    rect("TopMetal2", first["tap"] - 1.0, Y_CB + 0.2, first["tap"] + 1.0, y_top)
+    label("TopMetal2", "C2", first["tap"], y_top - 1.0)
+    rect("TopMetal2", second["tap"] - 1.0, Y_CB + 0.2, right, Y_CB + 2.2)
+    label("TopMetal2", "C4", right - 1.0, Y_CB + 1.2)
+    bus = sum(Y_BUS) / 2
+    report["rf_feeds_um"] = {"B1": round(first["centres"][0] - COUPLING / 2, 1),
+                             "C2": round(y_top - Y_CB - 1.2, 1),
+                             "B3": round(y_top - bus + second["centres"][0] - COUPLING / 2 - feed, 1),
+                             "C4": round(right - second["tap"], 1)}
 
-    feeds["C4"] = right - end
-    report["rf_feeds_um"] = {key: round(value, 1) for key, value in feeds.items()}
     layout.write(path)
     box = top.dbbox()
     report["size_um"] = (round(box.width(), 1), round(box.height(), 1))
+    report["tracks"] = len(ends)
+    report["gap_um"] = gap
     for key, value in report.items():
         print(f"{key} = {value}")
 
 
+# the gap between the rows widens until the capacitors below fit under the rows
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_core.gds")
+    for gap in range(6, 200, 2):
+        try:
+            build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_core.gds", gap)
+            break
+        except Overfull:
+            continue
+    else:
+        sys.exit("the capacitors do not fit under the rows")

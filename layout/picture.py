@@ -14,4 +14,6 @@ view.set_config("text-visible", "false")
 view.set_config("grid-visible", "false")
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 560, 780)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 1000
+view.save_image(png, width, round(width * box.height() / box.width()) + 20)
