@@ -30,7 +30,7 @@ rsrc emf rfin 50
 rload rfout 0 50
 xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
 
-.save v(rfout) v(atest)
+.save v(rfout) v(atest) v(xdut.xdrv.c4) v(xdut.xdrv.xdet.bd)
 
 .control
 * first level near -6.5 dBm out from the small-signal gain, so -5 dBm lies between the first two
@@ -38,11 +38,16 @@ ac lin 1 77e9 77e9
 let gain = db(2*v(rfout))
 let pavs = -6.5 - gain
 let emf = sqrt(8*50*1e-3*10^(pavs/10))
+* the law's tap ratio, follower bases against the collector and the collector against the load
+let tap_divider = mag(v(xdut.xdrv.xdet.bd)/v(xdut.xdrv.c4))
+let tap_match = mag(v(xdut.xdrv.c4)/v(rfout))
 alter vscale dc = $&emf
 echo "f0_hz = 77e9"
 echo "rload_ohm = 50"
 echo "ref_cycles = 40"
 echo "level_cycles = 70"
+echo "tap_divider = $&tap_divider"
+echo "tap_match = $&tap_match"
 repeat 6
   echo "pavs_dbm = $&pavs"
   let pavs = pavs + 4

@@ -14,7 +14,8 @@ LOW_END_DBM = -5.0
 
 
 def read_log(path):
-    figures = {name: wrdata.logged_once(path, name) for name in ("f0_hz", "rload_ohm", "ref_cycles", "level_cycles")}
+    names = ("f0_hz", "rload_ohm", "ref_cycles", "level_cycles", "tap_divider", "tap_match")
+    figures = {name: wrdata.logged_once(path, name) for name in names}
     levels = np.array(wrdata.logged(path, "pavs_dbm"))
     if len(levels) < 3 or np.any(np.diff(levels) <= 0):
         raise ValueError(f"{path}: pavs_dbm must give at least three rising levels, got {levels}")
@@ -80,7 +81,7 @@ def measure(run_dir, ref_only=False):
         det.append(average(time, vatest, f0, start, WINDOW_CYCLES))
     det = np.array(det)
     return {"vref": vref, "pavs_dbm": log["pavs_dbm"], "pout_dbm": np.array(pout), "det": det,
-            "reading": det - vref, "rload_ohm": log["rload_ohm"]}
+            "reading": det - vref, "rload_ohm": log["rload_ohm"], "tap_ratio": log["tap_divider"] * log["tap_match"]}
 
 
 def error_db(pavs_dbm, pout_dbm, read_dbm):
@@ -114,6 +115,7 @@ def main(argv=None):
     read = np.array([law.power_dbm(r, run["vref"]) for r in run["reading"]])
     worst, top = error_db(run["pavs_dbm"], run["pout_dbm"], read)
     print(f"# REF {run['vref']:.4f} V, die at {law.temperature_c(run['vref']):.1f} C by the law, OP1dB {top:.2f} dBm")
+    print(f"# tap ratio {run['tap_ratio']:.4f} here, {law.tap_ratio:.4f} in the law")
     for pavs, pout, r, p in zip(run["pavs_dbm"], run["pout_dbm"], run["reading"], read):
         print(f"# level {pavs:6.1f} dBm in: {pout:7.3f} dBm out, R {r * 1e3:8.2f} mV, read {p:7.3f} dBm, error {p - pout:+.3f} dB")
     print(f"error_db = {worst:.4f}")

@@ -12,9 +12,10 @@ BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 KELVIN_OFFSET = 273.15
 LAW_FILE = pathlib.Path(__file__).with_name("detector_law.json")
 GENERATE_COMMAND = "python3 -m model.detector_law --generate"
-CONSTANTS = ("tap_ratio", "slope", "offset_v", "vref_v", "temp_ref_c", "dvref_dt_v_per_k", "rload_ohm")
+CONSTANTS = ("tap_divider", "tap_match", "offset_v", "vref_v", "temp_ref_c", "dvref_dt_v_per_k", "rload_ohm")
 TYPICAL_TEMP_C = 27.0
 TEMP_SWEEP_C = (-40.0, 125.0)
+ANCHOR_DBM = 0.0
 
 
 def log_i0(x):
@@ -47,12 +48,41 @@ def amplitude_from_shift(shift, vt):
     return 0.5 * (low + high)
 
 
+def sink_term(reading, vref, vt):
+    # both sinks are equal resistors, so the follower's current rises with its emitter as (VREF + R) / VREF
+    ratio = 1 + np.asarray(reading, dtype=float) / vref
+    if np.any(ratio <= 0):
+        raise ValueError(f"reading {reading!r} V puts DET at or below ground")
+    return vt * np.log(ratio)
+
+
 def dbm_to_amplitude(power_dbm, rload_ohm):
     return np.sqrt(2 * rload_ohm * 1e-3 * 10 ** (np.asarray(power_dbm, dtype=float) / 10))
 
 
 def amplitude_to_dbm(amplitude, rload_ohm):
     return 10 * np.log10(np.asarray(amplitude, dtype=float) ** 2 / (2 * rload_ohm) / 1e-3)
+
+
+def thermal_voltage(temp_c):
+    kelvin = temp_c + KELVIN_OFFSET
+    if kelvin <= 0:
+        raise ValueError(f"{temp_c} C is no physical temperature")
+    return BOLTZMANN_OVER_CHARGE * kelvin
+
+
+def shape_reading(shift, vref, vt):
+    """Solve R + VT ln(1 + R/VREF) = shift for R, which rises with the shift."""
+    if not math.isfinite(shift):
+        raise ValueError(f"follower shift {shift!r} V is not finite")
+    low, high = -vref * (1 - 1e-12), max(shift, 0.0) + vt
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if middle + sink_term(middle, vref, vt) < shift:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 class Law:
@@ -66,9 +96,11 @@ class Law:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"detector law constant {name} = {value!r} is not a finite number")
             values[name] = float(value)
-        for name in ("tap_ratio", "slope", "vref_v", "rload_ohm"):
+        for name in ("tap_divider", "tap_match", "vref_v", "rload_ohm"):
             if values[name] <= 0:
                 raise ValueError(f"detector law constant {name} must be positive")
+        if values["tap_divider"] >= 1:
+            raise ValueError("a capacitive tap divides: tap_divider must lie below 1")
         if values["dvref_dt_v_per_k"] >= 0:
             raise ValueError("REF must fall with temperature (dvref_dt_v_per_k below zero)")
         self.__dict__.update(values)
@@ -86,104 +118,96 @@ class Law:
             raise ValueError(f"{path} does not say how it was generated")
         return cls(constants)
 
+    @property
+    def tap_ratio(self):
+        return self.tap_divider * self.tap_match
+
     def temperature_c(self, vref):
         return self.temp_ref_c + (vref - self.vref_v) / self.dvref_dt_v_per_k
 
     def thermal_voltage(self, vref):
-        kelvin = self.temperature_c(vref) + KELVIN_OFFSET
-        if kelvin <= 0:
-            raise ValueError(f"REF at {vref} V gives no physical temperature")
-        return BOLTZMANN_OVER_CHARGE * kelvin
+        return thermal_voltage(self.temperature_c(vref))
+
+    def tap_amplitude(self, power_dbm):
+        return self.tap_ratio * dbm_to_amplitude(power_dbm, self.rload_ohm)
 
     def reading(self, power_dbm, vref):
-        amplitude = self.tap_ratio * dbm_to_amplitude(power_dbm, self.rload_ohm)
-        return self.offset_v + self.slope * follower_shift(amplitude, self.thermal_voltage(vref))
+        vt = self.thermal_voltage(vref)
+        shift = float(follower_shift(self.tap_amplitude(power_dbm), vt))
+        return self.offset_v + shape_reading(shift, vref, vt)
 
     def power_dbm(self, reading, vref):
-        shift = (reading - self.offset_v) / self.slope
-        amplitude = amplitude_from_shift(shift, self.thermal_voltage(vref))
+        vt = self.thermal_voltage(vref)
+        shift = reading - self.offset_v + float(sink_term(reading, vref, vt))
+        amplitude = amplitude_from_shift(shift, vt)
         return float(amplitude_to_dbm(amplitude / self.tap_ratio, self.rload_ohm))
 
 
-# fit on the typical run
-
-def vector_amplitude(shift, vt):
-    low = np.zeros_like(shift)
-    high = np.maximum(shift, 0) + 40 * vt
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        below = follower_shift(middle, vt) < shift
-        low = np.where(below, middle, low)
-        high = np.where(below, high, middle)
-    return np.where(shift > 0, 0.5 * (low + high), np.nan)
-
-
-def fit(vref, dvref_dt, pavs_dbm, pout_dbm, reading, score, rload_ohm=50.0, temp_c=TYPICAL_TEMP_C, anchor_dbm=0.0):
+def fit_offset(constants, pout_dbm, reading, anchor_dbm=ANCHOR_DBM):
+    """The one fitted constant: the reading's offset from the follower's equation at the anchor level."""
     pout_dbm = np.asarray(pout_dbm, dtype=float)
     reading = np.asarray(reading, dtype=float)
-    if pout_dbm.size < 3 or pout_dbm.size != reading.size:
-        raise ValueError("the fit needs at least three levels with one reading each")
-    if not (pout_dbm.min() <= anchor_dbm <= pout_dbm.max()):
+    if pout_dbm.size < 2 or pout_dbm.size != reading.size:
+        raise ValueError("the offset needs at least two levels with one reading each")
+    if not (np.all(np.isfinite(pout_dbm)) and np.all(np.isfinite(reading))):
+        raise ValueError("levels and readings must be finite")
+    if np.any(np.diff(pout_dbm) <= 0):
+        raise ValueError("output power must rise from level to level")
+    if not (pout_dbm[0] <= anchor_dbm <= pout_dbm[-1]):
         raise ValueError(f"the typical levels do not straddle {anchor_dbm} dBm")
-    if np.any(reading <= 0):
-        raise ValueError("typical readings must be positive")
-    vt = BOLTZMANN_OVER_CHARGE * (temp_c + KELVIN_OFFSET)
-    anchor_reading = np.exp(np.interp(anchor_dbm, pout_dbm, np.log(reading)))
-    anchor_amplitude = dbm_to_amplitude(anchor_dbm, rload_ohm)
 
-    # every ratio and slope on a grid, the offset pinned at the anchor, scored as the bench scores
-    ratio, slope = np.meshgrid(np.geomspace(0.1, 2.0, 301), np.linspace(0.5, 1.5, 201), indexing="ij")
-    ratio, slope = ratio.ravel()[:, None], slope.ravel()[:, None]
-    offset = anchor_reading - slope * follower_shift(ratio * anchor_amplitude, vt)
-    amplitude = vector_amplitude((reading[None, :] - offset) / slope, vt) / ratio
-    read_dbm = amplitude_to_dbm(amplitude, rload_ohm)
-    cost = np.array([score(pavs_dbm, pout_dbm, row) if np.all(np.isfinite(row)) else np.inf for row in read_dbm])
-    best = int(np.argmin(cost))
-    if not np.isfinite(cost[best]):
-        raise ValueError("no ratio and slope read every typical level")
-    return {
-        "tap_ratio": float(ratio[best, 0]),
-        "slope": float(slope[best, 0]),
-        "offset_v": float(offset[best, 0]),
-        "vref_v": float(vref),
-        "temp_ref_c": float(temp_c),
-        "dvref_dt_v_per_k": float(dvref_dt),
-        "rload_ohm": float(rload_ohm),
-    }
+    # offset of each level with the law's shape alone, interpolated to the anchor
+    law = Law(dict(constants, offset_v=0.0))
+    vref = law.vref_v
+    vt = law.thermal_voltage(vref)
+    shape = np.array([shape_reading(float(follower_shift(law.tap_amplitude(p), vt)), vref, vt) for p in pout_dbm])
+    return float(np.interp(anchor_dbm, pout_dbm, reading - shape))
 
 
 # generation through signoff
 
-def run_bench(root, *at):
-    command = ["signoff", "sim", "signoff/cisdrive77.toml", "detector", "--corner", "tt", "--samples", "0", "-j", "2"]
+def run_bench(root, out, *at):
+    command = ["signoff", "sim", "signoff/cisdrive77.toml", "detector", "--corner", "tt", "--samples", "0",
+               "-j", "2", "--out", str(out)]
     if at:
         command += ["--at", ",".join(at)]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
-    return root / "build" / "signoff" / "cisdrive77.sim.detector" / "spec" / "detector"
+    folder = pathlib.Path(root) / out / "spec" / "detector"
+    if not folder.is_dir():
+        sys.stderr.write(done.stderr)
+        raise RuntimeError(f"the detector bench left no runs in {folder}")
+    return folder
 
 
-def generate(root):
-    from model import detector_bench
+def generate(root, out):
+    from model import detector_bench, wrdata
 
     if shutil.which("signoff") is None:
         raise RuntimeError("signoff is not installed, the law cannot be generated")
+    out = pathlib.Path(out)
 
-    # the typical run gives the ratio, slope, offset and REF at 27 C
-    typical = detector_bench.measure(run_bench(root) / "tt")
+    # tap from the bench's AC run, REF and the anchor from its levels, all at tt
+    folder = run_bench(root, out / "tt") / "tt"
+    typical = detector_bench.measure(folder)
+    constants = {
+        "tap_divider": wrdata.logged_once(folder / "run.log", "tap_divider"),
+        "tap_match": wrdata.logged_once(folder / "run.log", "tap_match"),
+        "vref_v": typical["vref"],
+        "temp_ref_c": TYPICAL_TEMP_C,
+        "rload_ohm": typical["rload_ohm"],
+    }
 
-    # REF at the ends of the range, typical process, gives the thermometer's slope
-    runs = run_bench(root, f"temp={TEMP_SWEEP_C[0]:g},{TEMP_SWEEP_C[1]:g}")
+    # REF at both ends of the range, typical process, gives the thermometer's slope
+    runs = run_bench(root, out / "temp", f"temp={TEMP_SWEEP_C[0]:g},{TEMP_SWEEP_C[1]:g}")
     refs = [detector_bench.measure(runs / f"tt_temp_{temp:.1f}", ref_only=True)["vref"] for temp in TEMP_SWEEP_C]
-    dvref_dt = (refs[1] - refs[0]) / (TEMP_SWEEP_C[1] - TEMP_SWEEP_C[0])
+    constants["dvref_dt_v_per_k"] = (refs[1] - refs[0]) / (TEMP_SWEEP_C[1] - TEMP_SWEEP_C[0])
 
-    def score(pavs, pout, read):
-        return detector_bench.error_db(pavs, pout, read)[0]
-
-    constants = fit(typical["vref"], dvref_dt, typical["pavs_dbm"], typical["pout_dbm"], typical["reading"], score,
-                    typical["rload_ohm"])
-    law = {"generated": f"by {GENERATE_COMMAND} from the detector bench at tt; do not edit"}
-    law.update(constants)
+    constants["offset_v"] = fit_offset(constants, typical["pout_dbm"], typical["reading"])
+    Law(constants)
+    law = {"generated": f"by {GENERATE_COMMAND} (make law) from the detector bench at tt; "
+                        "offset_v alone is fitted (at 0 dBm output), the rest are measured or set by the bench; do not edit"}
+    law.update({name: constants[name] for name in CONSTANTS})
     LAW_FILE.write_text(json.dumps(law, indent=2) + "\n")
     for name in CONSTANTS:
         print(f"{name} = {law[name]:.6g}")
@@ -192,11 +216,12 @@ def generate(root):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.detector_law")
     parser.add_argument("--generate", action="store_true", help="rerun the typical detector bench and rewrite the law")
+    parser.add_argument("--out", default="build/law", help="folder for the bench runs of --generate")
     parser.add_argument("--reading", type=float, help="R = V(DET) - V(REF) in volts, converted with --vref")
     parser.add_argument("--vref", type=float)
     arguments = parser.parse_args(argv)
     if arguments.generate:
-        generate(pathlib.Path(__file__).resolve().parents[1])
+        generate(pathlib.Path(__file__).resolve().parents[1], arguments.out)
     elif arguments.reading is not None and arguments.vref is not None:
         law = Law.load()
         print(f"temp_c = {law.temperature_c(arguments.vref):.2f}")

@@ -4,14 +4,17 @@ import numpy as np
 import pytest
 
 from model import compression, detector_bench
-from model.detector_law import LAW_FILE, Law, amplitude_from_shift, fit, follower_shift, log_i0
+from model.detector_law import (LAW_FILE, Law, amplitude_from_shift, fit_offset, follower_shift, log_i0,
+                                 shape_reading, sink_term)
 
 VT_27C = 0.025864925786328753
 # I0(2) and I0(10), from tables of the modified Bessel function
 I0_OF_2 = 2.2795853023360673
 I0_OF_10 = 2815.716628466254
+# the root of R + VT ln(1 + R/0.8 V) = VT ln I0(2) at 27 C
+READING_OF_2 = 0.0206533
 
-PLAIN = {"tap_ratio": 0.5, "slope": 1.0, "offset_v": 0.0, "vref_v": 0.8, "temp_ref_c": 27.0,
+PLAIN = {"tap_divider": 0.5, "tap_match": 1.0, "offset_v": 0.0, "vref_v": 0.8, "temp_ref_c": 27.0,
          "dvref_dt_v_per_k": -1e-3, "rload_ohm": 50.0}
 
 
@@ -53,19 +56,38 @@ def test_no_amplitude_below_zero_shift():
         amplitude_from_shift(float("nan"), VT_27C)
 
 
+def test_sink_term_known_value():
+    assert sink_term(0.08, 0.8, VT_27C) == pytest.approx(VT_27C * np.log(1.1), rel=1e-12)
+    assert sink_term(0.0, 0.8, VT_27C) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(ValueError):
+        sink_term(-0.8, 0.8, VT_27C)
+
+
+def test_shape_reading_solves_the_sink():
+    shift = np.log(I0_OF_2) * VT_27C
+    reading = shape_reading(shift, 0.8, VT_27C)
+    assert reading == pytest.approx(READING_OF_2, abs=1e-7)
+    assert reading + VT_27C * np.log(1 + reading / 0.8) == pytest.approx(shift, abs=1e-12)
+    assert shape_reading(0.0, 0.8, VT_27C) == pytest.approx(0.0, abs=1e-12)
+
+
 def test_law_reading_known_value():
     law = plain_law()
     power = power_for_amplitude(2 * VT_27C)
     assert power == pytest.approx(-9.7047, abs=1e-3)
-    assert law.reading(power, 0.8) == pytest.approx(0.0213126, abs=2e-7)
-    assert law.power_dbm(0.0213126, 0.8) == pytest.approx(power, abs=1e-4)
+    assert law.reading(power, 0.8) == pytest.approx(READING_OF_2, abs=2e-7)
+    assert law.power_dbm(READING_OF_2, 0.8) == pytest.approx(power, abs=1e-4)
 
 
 def test_law_catches_factor_two_and_sign():
     power = power_for_amplitude(2 * VT_27C)
-    assert plain_law(tap_ratio=1.0).reading(power, 0.8) > 0.04
-    assert plain_law(offset_v=5e-3).reading(power, 0.8) == pytest.approx(0.0263126, abs=2e-7)
-    assert plain_law(offset_v=5e-3).power_dbm(0.0213126, 0.8) < power - 1
+    assert plain_law(tap_divider=0.5, tap_match=2.0).reading(power, 0.8) > 0.04
+    assert plain_law(tap_divider=0.25, tap_match=2.0).reading(power, 0.8) == pytest.approx(READING_OF_2, abs=2e-7)
+    assert plain_law(offset_v=5e-3).reading(power, 0.8) == pytest.approx(READING_OF_2 + 5e-3, abs=2e-7)
+    assert plain_law(offset_v=5e-3).power_dbm(READING_OF_2, 0.8) < power - 1
+    # the sink term alone is 0.66 mV here, 0.16 dB
+    no_sink = plain_law().power_dbm(np.log(I0_OF_2) * VT_27C, 0.8)
+    assert no_sink - power == pytest.approx(0.16, abs=0.01)
 
 
 def test_law_temperature_from_ref():
@@ -74,16 +96,19 @@ def test_law_temperature_from_ref():
     hot = 1.380649e-23 / 1.602176634e-19 * 400.15
     assert law.thermal_voltage(0.7) == pytest.approx(hot, rel=1e-9)
     power = power_for_amplitude(2 * hot)
-    assert law.reading(power, 0.7) == pytest.approx(np.log(I0_OF_2) * hot, rel=1e-6)
+    reading = law.reading(power, 0.7)
+    assert reading + hot * np.log(1 + reading / 0.7) == pytest.approx(np.log(I0_OF_2) * hot, rel=1e-6)
 
 
 def test_law_rejects_bad_constants():
     with pytest.raises(ValueError):
-        plain_law(slope=-1.0)
+        plain_law(tap_match=-1.0)
+    with pytest.raises(ValueError):
+        plain_law(tap_divider=1.2)
     with pytest.raises(ValueError):
         plain_law(dvref_dt_v_per_k=1e-3)
     with pytest.raises(ValueError):
-        plain_law(tap_ratio="0.5")
+        plain_law(tap_divider="0.5")
     constants = dict(PLAIN)
     del constants["offset_v"]
     with pytest.raises(ValueError):
@@ -104,22 +129,41 @@ def test_law_file_missing_or_garbled(tmp_path):
 
 
 def test_committed_law_loads():
-    first = next(iter(json.loads(LAW_FILE.read_text())))
-    assert first == "generated"
+    constants = json.loads(LAW_FILE.read_text())
+    assert next(iter(constants)) == "generated"
+    assert "slope" not in constants and "tap_ratio" not in constants
     law = Law.load()
-    assert 0.01 < law.tap_ratio < 3 and 0.5 < law.slope < 2
+    assert 0.3 < law.tap_divider < 1 and 0.5 < law.tap_match < 2
+    assert -0.05 < law.offset_v < 0.05
 
 
-def test_fit_recovers_a_known_law():
-    law = plain_law(tap_ratio=0.46, offset_v=0.006)
-    pavs = np.array([-26.0, -22, -18, -14, -10, -6])
-    pout = pavs + 19.6 - np.array([0.0, 0.05, 0.2, 0.5, 1.2, 2.3])
-    reading = np.array([law.reading(p, 0.8) for p in pout])
-    constants = fit(0.8, -1e-3, pavs, pout, reading, lambda *row: detector_bench.error_db(*row)[0])
-    fitted = Law(constants)
-    assert fitted.reading(0.0, 0.8) == pytest.approx(law.reading(0.0, 0.8), rel=0.01)
-    read = [fitted.power_dbm(r, 0.8) for r in reading]
-    assert detector_bench.error_db(pavs, pout, read)[0] < 0.05
+LEVELS = np.array([-6.7, -2.7, 1.2, 5.0, 8.5, 11.3])
+
+
+def test_offset_recovers_a_known_law():
+    law = plain_law(offset_v=0.006)
+    reading = np.array([law.reading(p, 0.8) for p in LEVELS])
+    assert fit_offset(PLAIN, LEVELS, reading) == pytest.approx(0.006, abs=1e-9)
+
+    # a residual that crosses zero at 0 dBm leaves the offset alone, one that does not moves it
+    tilt = 1e-3 * LEVELS
+    assert fit_offset(PLAIN, LEVELS, reading + tilt) == pytest.approx(0.006, abs=1e-9)
+    assert fit_offset(PLAIN, LEVELS, reading + tilt + 2e-3) == pytest.approx(0.008, abs=1e-9)
+
+
+def test_offset_needs_the_anchor():
+    law = plain_law()
+    high = LEVELS + 8
+    with pytest.raises(ValueError):
+        fit_offset(PLAIN, high, [law.reading(p, 0.8) for p in high])
+    with pytest.raises(ValueError):
+        fit_offset(PLAIN, LEVELS[::-1], [law.reading(p, 0.8) for p in LEVELS[::-1]])
+    with pytest.raises(ValueError):
+        fit_offset(PLAIN, LEVELS, [law.reading(p, 0.8) for p in LEVELS[:-1]])
+    readings = [law.reading(p, 0.8) for p in LEVELS]
+    readings[2] = float("nan")
+    with pytest.raises(ValueError):
+        fit_offset(PLAIN, LEVELS, readings)
 
 
 # bench post
@@ -164,7 +208,8 @@ def synthetic_run(folder, law, error_db=0.0, vref=0.8, pavs=(-28, -25, -22, -19,
     amplitude = np.where(level >= 0, vout[level], 0.0)
     det = vref + np.array([law.reading(p + error_db, vref) for p in pout])
     atest = np.where(level >= 0, det[level], vref)
-    lines = ["f0_hz = 77e9", "rload_ohm = 50", f"ref_cycles = {ref_cycles}", f"level_cycles = {level_cycles}"]
+    lines = ["f0_hz = 77e9", "rload_ohm = 50", f"ref_cycles = {ref_cycles}", f"level_cycles = {level_cycles}",
+             f"tap_divider = {law.tap_divider}", f"tap_match = {law.tap_match}"]
     lines += [f"pavs_dbm = {p}" for p in pavs]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     table = np.column_stack([time, amplitude * np.sin(2 * np.pi * f0 * time), atest])
@@ -198,6 +243,9 @@ def test_bench_missing_or_garbled(tmp_path):
     with pytest.raises(ValueError):
         detector_bench.measure(tmp_path)
     (tmp_path / "run.log").write_text(log.replace("ref_cycles = 40\n", ""))
+    with pytest.raises(ValueError):
+        detector_bench.measure(tmp_path)
+    (tmp_path / "run.log").write_text(log.replace("tap_match = 1.0", "tap_match = nan"))
     with pytest.raises(ValueError):
         detector_bench.measure(tmp_path)
     (tmp_path / "run.log").write_text(log)
