@@ -11,7 +11,7 @@ xrb L GND GND rhigh w=0.5u l=8.3u   $ carries part of the diode current, which t
 xq1 CAS CAS E GND npn13G2 Nx=1   $ collector on CAS, so its current joins the shunt inside the budget
 xq2 P H E GND npn13G2 Nx=1
 xrtail E GND GND rppd w=1u l=23u   $ 160 uA tail
-xrc VCC P GND rhigh w=0.5u l=8u   $ 26 kohm, gain of about 20 with the pole at P above 1 GHz
+xrc VCC P GND rhigh w=0.5u l=4u   $ 13 kohm, gain of about 10, so the pole that the drawn wiring puts on P stays above the crossover
 
 * shunt
 xqf VCC P G GND npn13G2 Nx=1   $ follower drops P by one VBE to the shunt base

@@ -82,19 +82,19 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
      - high
      - Unit sigma measured against density at fast_cold first (doc/failures.md). The ballast cannot grow, because beta runs from about 200 at slow_hot to about 2200 at fast_cold. Each unit is now several Nx=1 instances sharing one ballast and capacitor (three in stage 1, two in stage 2), with two and four sense units, and the sense gates are sized for under 0.1 V at slow_hot.
      - Row sense_error (10 draws at four corners); ``make review`` (100 draws at tt and at fast_cold).
-     - SENSE_RESULT
+     - Met on the schematic core and missed on the extracted one. The schematic reads at most 4.25% over the row's 10 draws at fast_cold, and 100 draws give sigmas of 2.06% and 1.85% there (1.41% and 1.18% at tt), so the 1.5% aim is missed. The extraction merges each unit's instances into one device and reads 6.83% at fast_cold; that row is listed with a reason that starts with 'tool:'.
    * - V2
      - Compression at slow_hot with levels of 700 cycles: the output falls back as the ballasts pull the bias down, so the 40-cycle row overstates OP1dB.
      - high
      - Three attempts, recorded in doc/failures.md. The mean collector current returns to its quiescent value under steady drive, while a 40-cycle level reads the rectification's first rise. No attempt made the mean current rise in steady state, and the gap stays listed.
      - Row op1db (40 cycles, in CI); ``make steady`` (700 cycles at four corners, outside CI), with the drift of the last 100 cycles checked.
-     - STEADY_RESULT
+     - Not fixed. Levels of 700 cycles on the extracted core put the steady OP1dB 1.5 to 3.4 dB under the 40-cycle row, at 3.9 dBm at slow_hot, below the specification's 6 dBm. Listed in signoff/pending.
    * - V3
      - fast_cold: k dipped to 1.155 over 133 MHz near 75.15 GHz between 1 GHz points, and B1 was 0.005 to 0.015 at 1 GHz.
      - medium
      - The stability benches sweep at 50 MHz from 60 to 95 GHz and at 250 MHz elsewhere, the post script refuses a coarser sweep, and 2 kohm at RFOUT gives the output port some loss below the band. The common-base base wire, now modelled, made stage 2 regenerative, which the cascode-base bias's capacitance moved behind 5.8 ohm cured.
      - Rows k and B1 of each stage and of the driver, on the extracted core.
-     - STAB_RESULT
+     - On the extracted core (``signoff sim`` of sp_driver, sp_stage1 and sp_stage2 at four corners): the least k is 7.2 for the driver, 1.50 for stage 1 and 1.39 for stage 2 (all at fast_cold), and the least B1 is 0.118. Stage 1 needed two more bypass units at its join (xbj1a, xbj1b in the driver) to reach k of 1.5 at fast_cold, where it read 0.89 with the first estimate of its base wire.
    * - V4
      - ``.ci/run`` with only the system folders on PATH and an empty HOME: pip refuses to install into Debian's own Python.
      - medium
@@ -106,7 +106,7 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
      - medium
      - 10 pF on CAS removed, the compensation cut to three 6.5 pF units behind 5.8 ohm and one 0.5 pF unit, 20 pF in four units against 52 pF in 208.
      - Row bias_loop_pm; pa_core's area and the times of DRC, LVS and extraction.
-     - V5_RESULT
+     - Each bias now holds 20.1 pF in four units. pa_core is 569.6 by 155.2 um (0.088 mm2, against 0.245 mm2 in the first drawing). DRC takes 15 s, LVS 2 s and extraction 2 s in ``signoff run signoff/pa_core.toml``. The least loop phase margin is 48.6 degrees (the mirror at fast_cold).
    * - V6
      - model/ holds the benches' measurement code, and detector_bench and detector_law import each other.
      - low
@@ -116,20 +116,20 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
    * - V7
      - The detector law's tap ratio and slope were fitted on the typical run, against the same error that the row judges.
      - medium
-     - LAW_FIX
+     - The law keeps its form and solves R - offset + VT ln(1 + R/V(REF)) = VT ln I0(A/VT) for the tap amplitude A, which carries the follower's rising current into its resistive sink. The tap ratio is the divider's, 0.512 from one AC run at tt, times the match's ratio of C4 to RFOUT, 1.236; VT comes from V(REF) at the die temperature. The offset at 0 dBm at tt is the only fitted constant, and ``make law`` writes it with the rest to model/detector_law.json.
      - Row detector_error with that law.
-     - LAW_RESULT
+     - Met on the extracted core: at most 0.80, 0.80, 0.98 and 0.96 dB at tt, slow_hot, slow_cold and fast_cold over 10 draws each (whole sign-off run). At the crossing fast_hot_low it reads 1.63 dB, which is listed.
    * - V8
      - slow_hot: the top level still rose 0.45 dB per dB, so psat was the sweep's largest output.
      - low
      - The top level is now +4 dBm, and the compress bench prints psat_slope_db_per_db, the slope between its two top levels. A slope above 0.1 means that psat is the top level's output.
      - Stretch row psat and its slope.
-     - PSAT_RESULT
+     - Slope of 0.025 dB per dB at tt and 0.19 at slow_hot on the schematic, so at slow_hot psat (11.7 dBm on the extracted core) is still the top level's output.
 
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification raised five cases, none simulated by the reviewer. Each was run on the shortest bench that shows it.
+A second reading of the plan and the specification raised five cases, none simulated when they were raised. Each was run on the shortest bench that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +150,9 @@ A second reading of the plan and the specification raised five cases, none simul
    * - C2
      - Stage 2's row is about 150 um long, so each half of its base bus is about 75 pH and the end units see another amplitude and phase, which a capacitance-only extraction hides.
      - high
-     - ROW_FIX
-     - ROW_COVER
-     - ROW_RESULT
+     - Not built. The stage-2 row is 320 um long as drawn, with the mirror at its centre, and the core keeps one RF node for its base bus. Compact clusters with a branching feed, and each cluster's RF nodes as core ports, stay open.
+     - Listed in signoff/pending.
+     - Still open and listed. No run includes the inductance between units.
    * - C3
      - The mirror's reference unit with its collector on IREF runs above BVCEO.
      - medium
@@ -171,3 +171,69 @@ A second reading of the plan and the specification raised five cases, none simul
      - The sense bench prints the larger magnitude of its two stages' errors, and the start-up bench the largest magnitude of its three currents' errors. The model's error is not built yet and takes the same rule.
      - Rows sense_error and startup.
      - Already handled in the first cut's benches; the fault tests/faults/sense_pulldown_on_d1.patch reads -29.5% at tt and is caught by sense_error.
+
+Review of the chosen bias
+-------------------------
+
+After the core was drawn at its final unit counts, the chosen bias was read and run against steady-state OP1dB at the slow corners, the sense sigma at fast_cold, typical power, and every loop's phase margin and start-up, by a review that had no part in its design. The findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Result
+   * - B1
+     - Steady OP1dB at slow_hot is 3.90 dBm (limit 6 dBm) and 3.07 dB under the 40-cycle figure; the mean stage-2 current stays at 23.5 mA under steady drive against 25.3 mA in 40 cycles.
+     - high
+     - None that holds: a bias whose mean current rises with drive is not built (see V2).
+     - Open, listed in signoff/pending.
+   * - B2
+     - ``make steady`` produced no table, because signoff stopped each long run at its 30-minute limit, and its script asked the 40-cycle runs for a drift figure that only long runs print.
+     - medium
+     - The compress bench now allows 120 minutes, and the script asks only the long runs for their drift, with its test data corrected.
+     - Fixed in the bench and the script; the table has not been rerun.
+   * - B3
+     - The cascode-base loop read 43.4 degrees at slow_cold on the extracted core, because the drawn wiring puts 12.7 fF on its 26 kohm node P.
+     - high
+     - P's load halved to 13 kohm (rhigh 4 um), in the schematic and the layout.
+     - At least 57.4 degrees for both cascode-base loops at the four corners on the extracted core. CAS falls by 19 to 48 mV with it; the L divider was not retuned.
+   * - B4
+     - The mirror loop keeps 47.5 degrees at fast_cold, under the 55-degree target.
+     - medium
+     - A second 16 pF on IREF gave 64.7 degrees in a private copy of the cells; not applied.
+     - Row met (at least 45 degrees).
+   * - B5
+     - The sense row fails on the extracted core (sigmas of 2.88% and 3.46% at fast_cold over 40 draws, worst 9.48%), because the extraction merges each unit's instances.
+     - high
+     - Separate ballasts for each instance, which would keep them apart in the extraction; not built.
+     - Listed in signoff/pending.
+   * - B6
+     - In TEN_S2 test mode at slow_cold, the 5 kohm dump feed of stage 2 draws 0.33 mA and the cascode-base bias's shunt falls to 9 uA, and in 3 of 10 draws to nothing.
+     - low
+     - None yet; the effect on the sense reading is under 0.05%.
+     - Row met (2.92% at slow_cold on the extracted core).
+   * - B7
+     - The dump-base feed drops about 100 mV at slow_hot, against 20 mV in the cell comments, so the sense collectors sit 128 to 144 mV under X.
+     - low
+     - None yet; to be chosen together with B6.
+     - Open.
+   * - B8
+     - Stage 1's current spreads from 8.62 to 10.05 mA over the corners, because its instances run at two thirds of the reference's density.
+     - low
+     - None; the sense ratio is not affected.
+     - Open.
+   * - B9
+     - Stage 2's ballast drops 143 mV (5.5 VT) at tt, under the 6 VT budget.
+     - low
+     - None yet.
+     - Open.
+   * - B10
+     - Start-up, the sense gates (at most 98 mV of drop), the test-mode pull-downs and the helpers' headroom (Vce at least 1.17 V) were run at four corners and are clean.
+     - none
+     - None needed.
+     - Checked.
+

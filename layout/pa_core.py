@@ -43,7 +43,7 @@ CASCODE = [
     ("npn", 1, "CAS", "CAS", "e"),
     ("npn", 1, "p", "h", "e"),
     ("rppd", 1.0, 23.0, "e", "GND"),
-    ("rhigh", 0.5, 8.0, "VCC", "p"),
+    ("rhigh", 0.5, 4.0, "VCC", "p"),
     ("npn", 1, "VCC", "p", "g"),
     ("rhigh", 0.5, 5.2, "g", "GND"),
     ("npn", 2, "CAS", "g", "GND"),

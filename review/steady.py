@@ -3,11 +3,11 @@ import pathlib
 import sys
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
-FIGURES = ("op1db_dbm", "psat_dbm", "pdc_mw", "drift_db")
+FIGURES = ("op1db_dbm", "psat_dbm", "pdc_mw")
 SETTLED_DB = 0.02
 
 
-def read_figures(run):
+def read_figures(run, long=False):
     """Figures that the compress post script printed for one run folder of signoff sim."""
     logs = sorted(pathlib.Path(run).glob("spec/compress/*/post.log"))
     if len(logs) != 1:
@@ -21,7 +21,7 @@ def read_figures(run):
             figures[name.strip()] = float(value)
         except ValueError:
             raise ValueError(f"{logs[0]}:{number}: unreadable value") from None
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in FIGURES + (("drift_db",) if long else ()) if name not in figures]
     if missing:
         raise ValueError(f"{logs[0]}: no {', '.join(missing)}")
     return figures
@@ -33,7 +33,7 @@ def table(folder, corners=CORNERS):
     unsettled = []
     for corner in corners:
         short = read_figures(pathlib.Path(folder) / "short" / corner)
-        long = read_figures(pathlib.Path(folder) / "long" / corner)
+        long = read_figures(pathlib.Path(folder) / "long" / corner, long=True)
         if long["drift_db"] > SETTLED_DB:
             unsettled.append(f"{corner} drifts {long['drift_db']:.3f} dB over its last 100 cycles")
         lines.append(f"| {corner} | {short['op1db_dbm']:.2f} dBm | {long['op1db_dbm']:.2f} dBm | "

@@ -9,14 +9,15 @@ sys.path.insert(0, str(ROOT / "review"))
 import steady  # noqa: E402
 
 
-def write_run(folder, op1db, drift, pdc=100.0, psat=12.0):
+def write_run(folder, op1db, drift=None, pdc=100.0, psat=12.0):
     log = folder / "spec" / "compress" / "tt"
     log.mkdir(parents=True)
-    (log / "post.log").write_text(f"op1db_dbm = {op1db}\npsat_dbm = {psat}\npdc_mw = {pdc}\ndrift_db = {drift}\n")
+    text = f"op1db_dbm = {op1db}\npsat_dbm = {psat}\npdc_mw = {pdc}\n"
+    (log / "post.log").write_text(text + (f"drift_db = {drift}\n" if drift is not None else ""))
 
 
 def make(tmp_path, short, long, drift=0.005):
-    write_run(tmp_path / "short" / "tt", short, 0.4)
+    write_run(tmp_path / "short" / "tt", short)
     write_run(tmp_path / "long" / "tt", long, drift)
     return tmp_path
 

@@ -1,6 +1,6 @@
 # cisdrive77
 
-cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give about 21 dB of gain and 10 dBm of output compression at typical. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so its breakdown moves toward BVCBO and the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die at DC.
+cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give about 25 dB of gain at typical. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so its breakdown moves toward BVCBO and the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die at DC.
 
 ```
                   VCC                       VCC
@@ -18,93 +18,138 @@ cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive 
                                   ATEST
 ```
 
-This is the first transistor cut. Every block is a schematic, and the drawn core, the Python model and the datasheet are not built yet.
+The core pa_core (both stages, the mirror bias, both cascode-base biases and their bypass) is drawn by `layout/pa_core.py` and every row below runs on its extraction, with capacitance only. The detector, the test multiplexer and the matching networks stay schematics. The Python model of the driver and the datasheet are not built yet.
+
+![pa_core layout](doc/pa_core_layout.png)
 
 ## Results
 
-Every figure below comes from one whole sign-off run of the schematic, `signoff run signoff/cisdrive77.toml`, the run that `make test` and CI make. A row is printed at each corner that it is judged at, and a mismatch row gives the worst of its 10 samples at that corner. No figure here is from an extracted layout or from the model.
+Every figure in the first table comes from one whole sign-off run on the extracted core, `signoff run signoff/cisdrive77.toml` (the run that `make test` and CI make), on the commit before the last change to the cascode-base bias (its error amplifier's load went from 26 to 13 kohm). The bias_loop_pm row is given after that change, from `signoff sim signoff/cisdrive77.toml loop --corner CORNER` on the extracted core. A mismatch row gives the worst of its 10 draws at that corner. No figure here comes from the model.
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | status |
-|---|---|---|---|---|---|---|
-| function_tt | at least 12 dB | 20.8 |  |  |  | met |
-| function | at least 12 dB | 20.8 | 13.5 | 17.6 | 27.7 | met |
-| s21 | at least 12 dB | 21 | 13.7 | 17.8 | 28.7 | met |
-| s11 | at most -8 dB | -20.7 | -11.7 | -13.5 | -11.9 | met |
-| k_driver | at least 1 | 105 | 270 | 144 | 1.38 | met |
-| b1_driver | at least 0 | 0.00855 | 0.0134 | 0.00884 | 0.00548 | met |
-| k_stage1 | at least 1 | 78.6 | 64.7 | 101 | 104 | met |
-| b1_stage1 | at least 0 | 0.256 | 0.243 | 0.257 | 0.274 | met |
-| k_stage2 | at least 1 | 2.62 | 4.65 | 2.62 | 1.41 | met |
-| b1_stage2 | at least 0 | 0.00944 | 0.0153 | 0.00962 | 0.00591 | met |
-| bias_loop_pm | at least 45 deg | 75.7 | 86.7 | 66.2 | 62.8 | met |
-| startup | at most 2 % | 0 | 0 | 0 | 0 | met |
-| op1db | at least 6 dBm | 10.1 | 6.29 | 9.18 | 10.4 | met |
-| vce_peak | at most 1.5 V | 1.04 | 0.951 | 0.983 | 1.08 | met |
-| vcb_peak | at most 3.5 V | 1.87 | 1.45 | 1.62 | 2.13 | met |
-| dc_power | at most 110 mW | 103 |  |  |  | met |
-| psat | at least 12 dBm (stretch) | 14.4 | 10.5 | 13.2 | 15.6 | missed at slow_hot (stretch, gates nothing) |
-| pae | at least 10 % (stretch) | 17.3 |  |  |  | met |
-| detector_error | at most 1.5 dB | 0.374 (worst of 10) | 0.917 (worst of 10) | 0.785 (worst of 10) | 0.594 (worst of 10) | met |
-| sense_error | at most 5 % | 5.83 (worst of 10) | 4.87 (worst of 10) | 5.72 (worst of 10) | 8.15 (worst of 10) | missed, open |
-| model_op1db | at most 1 dB |  |  |  |  | not built, open |
+| row | limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| function_tt | at least 12 dB | 25 |  |  |  |
+| function | at least 12 dB | 25 | 15.9 | 23.5 | 29.3 |
+| s21 | at least 12 dB | 25.2 | 16.3 | 23.9 | 29.7 |
+| s11 | at most -8 dB | -19.2 | -11.6 | -10.4 | -10.3 |
+| k_driver | at least 1 | 23.2 | 61.4 | 27.2 | 7.22 |
+| b1_driver | at least 0 | 0.176 | 0.243 | 0.152 | 0.12 |
+| k_stage1 | at least 1 | 3.55 | 6.22 | 4.28 | 1.5 |
+| b1_stage1 | at least 0 | 0.119 | 0.123 | 0.119 | 0.118 |
+| k_stage2 | at least 1 | 2.19 | 3.41 | 2.18 | 1.39 |
+| b1_stage2 | at least 0 | 0.16 | 0.183 | 0.142 | 0.141 |
+| bias_loop_pm | at least 45 deg | 66.4 | 82.7 | 57.4 | 47.5 |
+| startup | at most 2 % | 2.79e-05 | 0 | 2.84e-05 | 2.67e-05 |
+| op1db | at least 6 dBm | 10.2 | 6.97 | 9.06 | 11.4 |
+| vce_peak | at most 1.5 V | 1.07 | 0.987 | 0.997 | 1.14 |
+| vcb_peak | at most 3.5 V | 2.2 | 1.75 | 1.85 | 2.6 |
+| dc_power | at most 110 mW | 105 |  |  |  |
+| psat | at least 12 dBm (stretch) | 14.1 | 11.8 | 13.1 | 14.6 |
+| pae | at least 10 % (stretch) | 14.3 |  |  |  |
+| detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.796 (worst of 10) | 0.98 (worst of 10) | 0.964 (worst of 10) |
+| sense_error | at most 5 % | 3.82 (worst of 10) | 2.56 (worst of 10) | 2.92 (worst of 10) | 6.83 (worst of 10) |
+| model_op1db | at most 1 dB |  |  |  |  |
 
-Other figures of the same run, from the compress bench (a transient from the quiescent point, never an operating point alone):
+| row on the extracted core | status |
+|---|---|
+| every row but the three below | met |
+| sense_error | missed at fast_cold (6.83%), listed with a reason that starts with 'tool:', because the extraction merges each unit's parallel instances and so draws one area factor per unit |
+| model_op1db | not built, open |
+| psat | stretch, missed at slow_hot (11.7 dBm), gates nothing |
 
-| figure | tt | slow_hot | slow_cold | fast_cold |
+`signoff run signoff/pa_core.toml` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck (15 s), LVS matched (2 s), extraction with capacitance only (2 s), and s21_core of 25.2, 16.3, 23.9 and 29.7 dB at tt, slow_hot, slow_cold and fast_cold. pa_core measures 569.6 by 155.2 um (0.088 mm2) and carries 1541 fF of wiring capacitance (pa_core.wiring_fF); C2 carries 7.6 fF, B1 28 fF, B3 58 fF and C4 21 fF. Its planted fault (tests/faults/sense_via_high.patch) is caught by DRC.
+
+The same rows on the schematic core, from `signoff sim signoff/cisdrive77.toml BENCH --corner CORNER --schematic` at the networks of this commit:
+
+| row | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| stage 1 idle current, mA (9 planned) | 8.96 | 8.93 | 8.94 | 8.99 |
-| stage 2 idle current, mA (24 planned) | 23.96 | 23.84 | 23.87 | 24.22 |
-| small-signal gain of the sweep, dB | 20.8 | 13.5 | 17.6 | 28.1 |
-| supply power up to OP1dB, mW | 103.0 | 91.1 | 94.7 | 109.7 |
-| peak PAE, % | 17.3 | 9.6 | 15.3 | 19.3 |
+| s21, dB | 26.1 | 18.6 | 25.7 | 31.9 |
+| s11, dB | -19.8 | -12.1 | -12.4 | -11.7 |
+| k_driver / b1_driver | 77 / 0.178 | 124 / 0.243 | 75.6 / 0.155 | 42.2 / 0.128 |
+| k_stage1 / b1_stage1 | 7.68 / 0.132 | 10.5 / 0.134 | 8.72 / 0.131 | 5.47 / 0.134 |
+| k_stage2 / b1_stage2 | 2.68 / 0.159 | 4.27 / 0.182 | 2.67 / 0.142 | 1.67 / 0.141 |
+| op1db, dBm | 10.9 | 7.71 | 9.98 | 12.1 |
+| psat, dBm | 14.5 | 12.9 | 13.8 | 15.0 |
+| dc_power, mW | 107.0 | | | |
+| vce_peak / vcb_peak, V | 1.03 / 2.10 | 0.97 / 1.77 | 0.97 / 1.84 | 1.09 / 2.51 |
+| sense_error, worst of the row's 10 draws, % | 2.87 | | | 4.25 |
 
-The least k of the whole driver falls to 1.38 at fast_cold, where it was 3.2 before the detector's sink resistors were widened, so the output node's loading sets that margin. The least B1 of the driver and of stage 2 is below 0.01 at 1 GHz, where both ports are nearly lossless behind their coupling capacitors.
+On the schematic, 100 sense draws (`make review`) give sigmas of 1.41% and 1.18% at tt and 2.06% and 1.85% at fast_cold (stage 1 and stage 2), with 2 of the 100 over 5% at fast_cold.
 
-Corners: tt (2.5 V, 27 C), slow_hot (ss, wcs, 2.375 V, 125 C), slow_cold (ss, wcs, 2.375 V, -40 C) and fast_cold (ff, bcs, 2.625 V, -40 C). Mismatch rows draw 10 fixed-seed samples at each of the four corners. Rows that are missed, and parts of the specification that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
+### Steady drive
 
-The peak Vce and Vcb figures are taken over the last 20 of the 40 cycles of each drive level, so the turn-on of the tone is left out. The compression sweep starts each level from the quiescent point, and 40 cycles are short against the ballast time constant (about 6 ns), so the bias does not shift under drive within a level as it would in steady state. The transient benches use Gear integration with a 0.2 ps step, which reads the gain about 0.1 dB low at tt against trapezoidal integration or a 0.1 ps step.
+The compression row starts each 40-cycle level at the quiescent point, while the unit ballasts take 1 to 2 ns (80 to 150 carrier cycles) to settle under drive. Levels of 700 cycles on the extracted core (`make steady`) give a lower OP1dB, because the mean stage current returns to its quiescent value under steady drive. The long runs stopped at signoff's 30-minute limit after 3 to 5 of their 8 levels, which already pass the 1 dB point, and the figures below were read from those levels with the compress bench's own routines. The bench now allows 120 minutes, and the table has not been rerun.
 
-The detector reading R = V(DET) - V(REF) is turned into output power by the law in `model/detector_law.json`, generated by `make law` from the typical detector run. Its tap ratio and slope are effective values fitted on that run, not the drawn divider ratio. The tap costs the output about 0.23 dB at tt and 0.35 dB at slow_cold, a little more than the 0.2 dB planned.
+| corner | OP1dB, 40 cycles | OP1dB, steady | difference |
+|---|---|---|---|
+| tt | 10.25 dBm | 6.88 dBm | 3.37 dB |
+| slow_hot | 6.97 dBm | 3.90 dBm | 3.07 dB |
+| slow_cold | 9.06 dBm | 6.14 dBm | 2.92 dB |
+| fast_cold | 11.42 dBm | 9.94 dBm | 1.48 dB |
+
+The steady OP1dB at slow_hot is below the specification's 6 dBm. The three attempts to make the mean current rise under drive are in doc/failures.md, and the gap stays listed in signoff/pending.
+
+### Crossings
+
+`make crossings` ran every bench at fast_hot_low, with 10 draws of the detector and sense, and every bench but those two at slow_cold_high, before the last change to the cascode-base bias. tt_hot_low was not run.
+
+| row | limit | fast_hot_low | slow_cold_high |
+|---|---|---|---|
+| function_tt | at least 12 dB | 28.083 dB | 19.331 dB |
+| function | at least 12 dB | 28.083 dB | 19.331 dB |
+| s21 | at least 12 dB | 28.436 dB | 19.419 dB |
+| s11 | at most -8 dB | -14.919 dB | -10.732 dB |
+| k_driver | at least 1 | 20.153 | 28.74 |
+| b1_driver | at least 0 | 0.23205 | 0.1732 |
+| k_stage1 | at least 1 | 2.4269 | 5.6738 |
+| b1_stage1 | at least 0 | 0.10063 | 0.13187 |
+| k_stage2 | at least 1 | 2.1052 | 2.1241 |
+| b1_stage2 | at least 0 | 0.18176 | 0.14158 |
+| bias_loop_pm | at least 45 deg | 62.13 deg | 44.22 deg, missed |
+| startup | at most 2 % | 2.794e-05 % | 0 % |
+| op1db | at least 6 dBm | 10.229 dBm | 8.8289 dBm |
+| vce_peak | at most 1.5 V | 0.99996 V | 1.1072 V |
+| vcb_peak | at most 3.5 V | 2.2754 V | 1.9187 V |
+| dc_power | at most 110 mW | 100.41 mW | 108.11 mW |
+| psat | at least 12 dBm | 14.083 dBm | 13.649 dBm |
+| pae | at least 10 % | 15.655 % | 12.06 % |
+| detector_error | at most 1.5 dB | 1.6321 dB (sample 10), missed on the schematic | not run |
+| sense_error | at most 5 % | 4.5929 % (sample 3) | not run |
+
+The detector misses at fast_hot_low (3 of 10 draws over 1.5 dB), because V(REF) reads the die about 17 C hot there and the tap ratio rises to 0.57. The loop row at slow_cold_high was read with the old 26 kohm load. Both stay listed.
+
+The detector reading R = V(DET) - V(REF) is turned into output power by the law in `model/detector_law.json`, which `make law` generates from the typical detector run. The law solves R - offset + VT ln(1 + R/V(REF)) = VT ln I0(A/VT) for the tap amplitude A, with VT at the die temperature from V(REF) and the tap ratio from an AC run (0.512 at the divider times 1.236 from C4 to RFOUT). The offset at 0 dBm at typical is its only fitted constant.
 
 ## Bench times
 
-CPU time of one run at tt on one core, measured with `signoff sim ... --corner tt -j 1`:
-
-| bench | CPU | planned |
-|---|---|---|
-| drive | 8 s | 15 s |
-| sp_driver, sp_stage1, sp_stage2 | 2 s each | 10 s each |
-| compress | 49 s | 60 s |
-| detector | 44 to 57 s | 60 s |
-| sense | 4 s | 10 s |
-| loop | 2 s | 5 s |
-| startup | 33 s | 20 s |
-
-The start-up bench is over its plan, because the ramp from an all-zero state takes small steps. The whole sign-off run took 6.1 minutes on 8 cores (48 CPU minutes), and one whole CI run on a clean clone took 6.8 minutes.
+The whole sign-off run of `signoff/cisdrive77.toml` took about 23 minutes on 8 cores while other long runs shared the machine. The S-parameter benches take about 7 s of CPU each with their 50 MHz steps from 60 to 95 GHz, and a compression level of 700 cycles takes about 4 CPU minutes at slow_hot. CI_TIME
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | simulates the driver at typical (drive, S-parameters of the driver and of each stage, compression) and prints its figures |
-| `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the Python tests, builds the core's GDS, then `signoff run` on each configuration in `signoff/` |
+| `make gds` | draws pa_core into `build/gds/pa_core.gds` |
+| `make picture` | draws `doc/pa_core_layout.png` from the GDS |
 | `make law` | regenerates the detector law file `model/detector_law.json` from a typical detector run |
-| `make review` | the runs for the design review that stay outside CI (100 sense samples at tt, two unit currents over 20 samples, the detector step) |
+| `make steady` | compression with levels of 700 cycles beside the 40-cycle sweep at the four corners, and the table above; it fails when a long level still drifts by 0.02 dB or more over its last 100 cycles |
+| `make crossings` | every bench at the three crossings, the detector and sense with 10 draws, and the table above |
+| `make review` | 100 sense draws at tt and at fast_cold, two unit currents over 20 draws on the schematic, and the detector step |
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Python packages and calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, netgen and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages and, into a virtual environment under `build/`, the Python packages (numpy, pytest and klayout), then calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 ## Operating point
 
 | item | typical |
 |---|---|
 | supply | 2.5 V (2.375 to 2.625 V), -40 to 125 C |
-| stage 1 | 9 units of one npn13G2 Nx=1 at 1 mA (7 main, 2 sense), common-base pair of Nx=8, load line about 120 ohm |
-| stage 2 | 24 units (22 main, 2 sense), three common-base Nx=10, load line about 45 ohm |
-| unit ballast | rhigh of about 100 kohm, about 7 VT at typical |
-| X (common-emitter collectors) | 0.9 V, set by the cascode-base bias from VCC |
-| CAS | about 1.77 V |
-| IREF | 1 mA into the pin at about 1.8 V |
-| quiescent supply power | about 92 mW |
+| stage 1 | 9 mA in 9 units, each three npn13G2 Nx=1 instances sharing one ballast and one RF capacitor (7 main, 2 sense), two common-base devices of Nx=8 |
+| stage 2 | 24 mA in 24 units, each two instances (20 main, 4 sense), three common-base devices of Nx=10, load about 46 ohm at C4 |
+| unit ballast | rhigh of about 100 kohm, 160 mV at typical, 0.50 V at slow_hot and 42 mV at fast_cold, because beta runs from about 200 to about 2200 |
+| X (common-emitter collectors) | 0.9 V, set by the cascode-base bias |
+| IREF | 1 mA into the pin at 1.75 V (1.75 to 1.94 V over the corners) |
+| quiescent supply power | about 91 mW, reference included |
 
 ## Pins
 
@@ -122,10 +167,12 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file: `stage1`, `stage2`, `bias_mirror`, `bias_cascode`, `pa_core`, `detector`, `test_mux`, `coil` and the driver `cisdrive77` with its matching networks |
+| `layout/` | the klayout.db script that draws pa_core, and its picture script |
 | `benches/` | ngspice decks, one a bench |
 | `model/` | measurement code for the benches (k and B1, compression, the detector law, the loop gain) |
-| `tests/` | pytest tests, with the decks they run in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
-| `doc/` | the design review table and the design failures met so far |
+| `review/` | the crossing configuration and the tables of `make crossings` and `make steady` |
+| `tests/` | pytest tests, the decks they run in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the two sign-off configurations, the copies of the locked limits and the list of open items |
+| `doc/` | the design review table, the design failures and the layout picture |
 
-The IHP SG13G2 kit has no inductor model, so every coil is the project's lumped ladder (`cells/coil.sp`) with a Q of 15 from 60 to 150 GHz. The reference for the cascode stage with a helper-transistor bias is K. M. Nguyen, A 77 GHz Power Amplifier in Silicon Germanium BiCMOS Technology, Master's thesis, Massachusetts Institute of Technology, 2006 (sections 3.3, 4.1 and 4.2).
+The IHP SG13G2 kit has no inductor model, so every coil is the project's lumped ladder (`cells/coil.sp`) with a Q of 15 from 60 to 150 GHz. ngspice treats a node named GND as its global ground, so GND stands for the chip's ground plane, and each stage's emitter strap (E1, E2) and each common-base base wire (CB1 to CAS1, CB2 to CAS2) carries its estimated inductance in `cells/cisdrive77.sp`. The reference for the cascode stage with a helper-transistor bias is K. M. Nguyen, A 77 GHz Power Amplifier in Silicon Germanium BiCMOS Technology, Master's thesis, Massachusetts Institute of Technology, 2006 (sections 3.3, 4.1 and 4.2).

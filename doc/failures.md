@@ -41,7 +41,7 @@ The first cut's sense row read up to 8.1% at fast_cold, with sigmas of 3.1 to 3.
 | ballast of 160 mV at tt, kit resistor | 3.0% | 4.3% | 4.0% | 4.5% |
 | ballast of 160 mV at tt, ideal resistor | 3.2% | 3.6% | 4.4% | 3.9% |
 
-Longer ballasts help at 1 mA (5.4%, 4.1% and 3.2% for 160, 320 and 480 mV at tt), but the ballast cannot grow. Beta runs from about 200 at slow_hot to about 2200 at fast_cold, so the 100 kohm ballast drops 0.50 V at slow_hot (the mirror's IREF node then sits at 2.0 V on a 2.375 V supply) and only 42 mV, about 2 VT, at fast_cold, where the area part is barely degenerated. Units of Nx=2 in place of Nx=1 read 4.6% against 5.4%, because the kit draws one area factor per instance whatever its Nx.
+Longer ballasts help at 1 mA (5.4%, 4.1% and 3.2% for 160, 320 and 480 mV at tt), but the ballast cannot grow. Beta runs from about 200 at slow_hot to about 2200 at fast_cold, so the 100 kohm ballast drops 0.50 V at slow_hot (the mirror's IREF node then sits at 1.9 to 2.0 V on a 2.375 V supply) and only 42 mV, about 2 VT, at fast_cold, where the area part is barely degenerated. Units of Nx=2 in place of Nx=1 read 4.6% against 5.4%, because the kit draws one area factor per instance whatever its Nx.
 
 The fix keeps the ballast and averages the draws: each stage-1 unit is three Nx=1 instances at 0.33 mA and each stage-2 unit two at 0.5 mA, sharing the unit's ballast and capacitor, with two sense units in stage 1 and four in stage 2. Forty draws at fast_cold read sigmas of 1.8% (stage 1) and 1.8 to 2.1% (stage 2). More sense units cost gain, because each dump cascode adds about 20 fF of substrate capacitance to the collector node: four sense units in stage 1 cost 4.5 dB of stage-1 gain at slow_hot, and dumps of Nx=2 or 3 cost more still.
 
@@ -67,7 +67,7 @@ The 40-cycle compression row starts each level at the quiescent point. Long leve
 | 2 | units of several instances at lower density (the sense fix) | 5.74 dBm at -8 dBm, 0.41 dB under its 100-cycle figure | no change in the fall |
 | 3 | mirror reference driven from the stage-2 base bus through 60, 120 and 180 fF, so that the mirror holds a driven unit's mean current | 4.03, 3.90 and 3.77 dBm at -8 dBm, against 4.31 dBm undriven | worse, because a driven unit's mean current already returns to its quiescent value |
 
-A bias whose mean current rises with drive needs a common-mode path that lifts VB by the ballast's extra drop, or a detector-driven bias. An ideal current-controlled version of the first, fed from the stage-2 helper, lifted VB too slowly through the mirror's loop to settle within a long level, and a real one needs the IREF node to rise by 0.1 to 0.2 V at slow corners, where it already sits at 2.0 V. Neither was built, and the row's steady-state figures stay listed in signoff/pending.
+A bias whose mean current rises with drive needs a common-mode path that lifts VB by the ballast's extra drop, or a detector-driven bias. An ideal current-controlled version of the first, fed from the stage-2 helper, lifted VB too slowly through the mirror's loop to settle within a long level, and a real one needs the IREF node to rise by 0.1 to 0.2 V at slow corners, where it already sits at 2.0 V. Neither was built. With the retuned networks on the extracted core, levels of 700 cycles put the steady OP1dB at 3.9 dBm at slow_hot, 6.1 dBm at slow_cold, 6.9 dBm at tt and 9.9 dBm at fast_cold, 1.5 to 3.4 dB under the 40-cycle row, and these figures stay listed in signoff/pending.
 
 ## Carrier in the detector bias
 
