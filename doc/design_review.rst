@@ -82,7 +82,7 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
      - high
      - Unit sigma measured against density at fast_cold first (doc/failures.md). The ballast cannot grow, because beta runs from about 200 at slow_hot to about 2200 at fast_cold. Each unit is now several Nx=1 instances sharing one ballast and capacitor (three in stage 1, two in stage 2), with two and four sense units, and the sense gates are sized for under 0.1 V at slow_hot.
      - Row sense_error (10 draws at four corners); ``make review`` (100 draws at tt and at fast_cold).
-     - Met on the schematic core and missed on the extracted one. The schematic reads at most 4.25% over the row's 10 draws at fast_cold, and 100 draws give sigmas of 2.06% and 1.85% there (1.41% and 1.18% at tt), so the 1.5% aim is missed. The extraction merges each unit's instances into one device and reads 6.83% at fast_cold; that row is listed with a reason that starts with 'tool:'.
+     - Met on the schematic core and missed on the extracted one. The schematic reads at most 4.25% over the row's 10 draws at fast_cold, and 100 draws give sigmas of 2.06% and 1.85% there (1.41% and 1.18% at tt), so the 1.5% aim is missed. The extraction merges each unit's instances into one device and reads 5.84% at fast_cold in CI's run; that row is listed with a reason that starts with 'tool:'.
    * - V2
      - Compression at slow_hot with levels of 700 cycles: the output falls back as the ballasts pull the bias down, so the 40-cycle row overstates OP1dB.
      - high
@@ -94,13 +94,13 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
      - medium
      - The stability benches sweep at 50 MHz from 60 to 95 GHz and at 250 MHz elsewhere, the post script refuses a coarser sweep, and 2 kohm at RFOUT gives the output port some loss below the band. The common-base base wire, now modelled, made stage 2 regenerative, which the cascode-base bias's capacitance moved behind 5.8 ohm cured.
      - Rows k and B1 of each stage and of the driver, on the extracted core.
-     - On the extracted core (``signoff sim`` of sp_driver, sp_stage1 and sp_stage2 at four corners): the least k is 7.2 for the driver, 1.50 for stage 1 and 1.39 for stage 2 (all at fast_cold), and the least B1 is 0.118. Stage 1 needed two more bypass units at its join (xbj1a, xbj1b in the driver) to reach k of 1.5 at fast_cold, where it read 0.89 with the first estimate of its base wire.
+     - On the extracted core (CI's sign-off run): the least k is 7.29 for the driver, 1.49 for stage 1 and 1.40 for stage 2 (all at fast_cold), and the least B1 is 0.118. Stage 1 needed two more bypass units at its join (xbj1a, xbj1b in the driver) to reach k of 1.5 at fast_cold, where it read 0.89 with the first estimate of its base wire.
    * - V4
      - ``.ci/run`` with only the system folders on PATH and an empty HOME: pip refuses to install into Debian's own Python.
      - medium
      - ``.ci/run`` makes a virtual environment under build/, installs numpy, pytest and klayout into it and puts it first on PATH, so the tests, the post scripts and the layout script all run on it.
      - One CI run on a clean clone with that PATH.
-     - CI_RESULT
+     - One CI run on a clean clone with PATH holding only the system folders and an empty HOME: 140 tests passed, signoff/cisdrive77.toml ended in SIGNOFF OPEN with every failure listed, signoff/pa_core.toml in SIGNOFF PASS; ``make test`` took 881 s.
    * - V5
      - Each cascode-base bias carried 52 pF of MIM, about 200 units of 250 fF.
      - medium
@@ -118,13 +118,13 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
      - medium
      - The law keeps its form and solves R - offset + VT ln(1 + R/V(REF)) = VT ln I0(A/VT) for the tap amplitude A, which carries the follower's rising current into its resistive sink. The tap ratio is the divider's, 0.512 from one AC run at tt, times the match's ratio of C4 to RFOUT, 1.236; VT comes from V(REF) at the die temperature. The offset at 0 dBm at tt is the only fitted constant, and ``make law`` writes it with the rest to model/detector_law.json.
      - Row detector_error with that law.
-     - Met on the extracted core: at most 0.80, 0.80, 0.98 and 0.96 dB at tt, slow_hot, slow_cold and fast_cold over 10 draws each (whole sign-off run). At the crossing fast_hot_low it reads 1.63 dB, which is listed.
+     - Met on the extracted core: at most 0.80, 0.80, 0.99 and 0.96 dB at tt, slow_hot, slow_cold and fast_cold over 10 draws each (CI's sign-off run). At the crossing fast_hot_low it reads 1.63 dB, which is listed.
    * - V8
      - slow_hot: the top level still rose 0.45 dB per dB, so psat was the sweep's largest output.
      - low
      - The top level is now +4 dBm, and the compress bench prints psat_slope_db_per_db, the slope between its two top levels. A slope above 0.1 means that psat is the top level's output.
      - Stretch row psat and its slope.
-     - Slope of 0.025 dB per dB at tt and 0.19 at slow_hot on the schematic, so at slow_hot psat (11.7 dBm on the extracted core) is still the top level's output.
+     - Slope of 0.025 dB per dB at tt and 0.19 at slow_hot on the schematic, so at slow_hot psat (11.95 dBm on the extracted core in CI's run) is still the top level's output.
 
 Second review of the plan
 -------------------------

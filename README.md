@@ -24,42 +24,42 @@ The core pa_core (both stages, the mirror bias, both cascode-base biases and the
 
 ## Results
 
-Every figure in the first table comes from one whole sign-off run on the extracted core, `signoff run signoff/cisdrive77.toml` (the run that `make test` and CI make), on the commit before the last change to the cascode-base bias (its error amplifier's load went from 26 to 13 kohm). The bias_loop_pm row is given after that change, from `signoff sim signoff/cisdrive77.toml loop --corner CORNER` on the extracted core. A mismatch row gives the worst of its 10 draws at that corner. No figure here comes from the model.
+Every figure in the first table comes from the whole sign-off run that CI made on a clean clone of the circuits in this commit, `signoff run signoff/cisdrive77.toml` on the extracted core (the run that `make test` makes). A mismatch row gives the worst of its 10 draws at that corner. No figure here comes from the model.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| function_tt | at least 12 dB | 25 |  |  |  |
-| function | at least 12 dB | 25 | 15.9 | 23.5 | 29.3 |
-| s21 | at least 12 dB | 25.2 | 16.3 | 23.9 | 29.7 |
-| s11 | at most -8 dB | -19.2 | -11.6 | -10.4 | -10.3 |
-| k_driver | at least 1 | 23.2 | 61.4 | 27.2 | 7.22 |
-| b1_driver | at least 0 | 0.176 | 0.243 | 0.152 | 0.12 |
-| k_stage1 | at least 1 | 3.55 | 6.22 | 4.28 | 1.5 |
+| function_tt | at least 12 dB | 24.9 |  |  |  |
+| function | at least 12 dB | 24.9 | 15.9 | 23.5 | 29.3 |
+| s21 | at least 12 dB | 25.1 | 16.3 | 23.9 | 29.7 |
+| s11 | at most -8 dB | -19.3 | -11.6 | -10.4 | -10.3 |
+| k_driver | at least 1 | 23.4 | 62.8 | 27.3 | 7.29 |
+| b1_driver | at least 0 | 0.176 | 0.243 | 0.152 | 0.121 |
+| k_stage1 | at least 1 | 3.54 | 6.19 | 4.27 | 1.49 |
 | b1_stage1 | at least 0 | 0.119 | 0.123 | 0.119 | 0.118 |
-| k_stage2 | at least 1 | 2.19 | 3.41 | 2.18 | 1.39 |
+| k_stage2 | at least 1 | 2.2 | 3.45 | 2.19 | 1.4 |
 | b1_stage2 | at least 0 | 0.16 | 0.183 | 0.142 | 0.141 |
 | bias_loop_pm | at least 45 deg | 66.4 | 82.7 | 57.4 | 47.5 |
-| startup | at most 2 % | 2.79e-05 | 0 | 2.84e-05 | 2.67e-05 |
-| op1db | at least 6 dBm | 10.2 | 6.97 | 9.06 | 11.4 |
-| vce_peak | at most 1.5 V | 1.07 | 0.987 | 0.997 | 1.14 |
-| vcb_peak | at most 3.5 V | 2.2 | 1.75 | 1.85 | 2.6 |
+| startup | at most 2 % | 0 | 0 | 0 | 0 |
+| op1db | at least 6 dBm | 10.3 | 7.02 | 9.09 | 11.4 |
+| vce_peak | at most 1.5 V | 1.04 | 0.938 | 0.977 | 1.11 |
+| vcb_peak | at most 3.5 V | 2.24 | 1.8 | 1.87 | 2.64 |
 | dc_power | at most 110 mW | 105 |  |  |  |
-| psat | at least 12 dBm (stretch) | 14.1 | 11.8 | 13.1 | 14.6 |
-| pae | at least 10 % (stretch) | 14.3 |  |  |  |
-| detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.796 (worst of 10) | 0.98 (worst of 10) | 0.964 (worst of 10) |
-| sense_error | at most 5 % | 3.82 (worst of 10) | 2.56 (worst of 10) | 2.92 (worst of 10) | 6.83 (worst of 10) |
+| psat | at least 12 dBm (stretch) | 14.3 | 11.95 | 13.2 | 14.7 |
+| pae | at least 10 % (stretch) | 14.7 |  |  |  |
+| detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
+| sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
 | model_op1db | at most 1 dB |  |  |  |  |
 
 | row on the extracted core | status |
 |---|---|
 | every row but the three below | met |
-| sense_error | missed at fast_cold (6.83%), listed with a reason that starts with 'tool:', because the extraction merges each unit's parallel instances and so draws one area factor per unit |
+| sense_error | missed at fast_cold (5.84%), listed with a reason that starts with 'tool:', because the extraction merges each unit's parallel instances and so draws one area factor per unit |
 | model_op1db | not built, open |
-| psat | stretch, missed at slow_hot (11.7 dBm), gates nothing |
+| psat | stretch, missed at slow_hot (11.95 dBm), gates nothing |
 
-`signoff run signoff/pa_core.toml` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck (15 s), LVS matched (2 s), extraction with capacitance only (2 s), and s21_core of 25.2, 16.3, 23.9 and 29.7 dB at tt, slow_hot, slow_cold and fast_cold. pa_core measures 569.6 by 155.2 um (0.088 mm2) and carries 1541 fF of wiring capacitance (pa_core.wiring_fF); C2 carries 7.6 fF, B1 28 fF, B3 58 fF and C4 21 fF. Its planted fault (tests/faults/sense_via_high.patch) is caught by DRC.
+`signoff run signoff/pa_core.toml` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck (15 s), LVS matched (2 s), extraction with capacitance only (2 s), and s21_core of 16.3 dB at slow_hot, its worst corner (29.7 dB at fast_cold). pa_core measures 569.6 by 155.2 um (0.088 mm2) and carries 1539 fF of wiring capacitance (pa_core.wiring_fF); C2 carries 7.6 fF, B1 28 fF, B3 58 fF and C4 21 fF. Its planted fault (tests/faults/sense_via_high.patch) is caught by DRC.
 
-The same rows on the schematic core, from `signoff sim signoff/cisdrive77.toml BENCH --corner CORNER --schematic` at the networks of this commit:
+The same rows on the schematic core, from `signoff sim signoff/cisdrive77.toml BENCH --corner CORNER --schematic` with the networks of this commit, before the cascode-base bias's error amplifier load went from 26 to 13 kohm:
 
 | row | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ The steady OP1dB at slow_hot is below the specification's 6 dBm. The three attem
 
 ### Crossings
 
-`make crossings` ran every bench at fast_hot_low, with 10 draws of the detector and sense, and every bench but those two at slow_cold_high, before the last change to the cascode-base bias. tt_hot_low was not run.
+`make crossings` ran every bench at fast_hot_low, with 10 draws of the detector and sense, and every bench but those two at slow_cold_high, before the last change to the cascode-base bias (its error amplifier's load went from 26 to 13 kohm). tt_hot_low was not run.
 
 | row | limit | fast_hot_low | slow_cold_high |
 |---|---|---|---|
@@ -122,7 +122,7 @@ The detector reading R = V(DET) - V(REF) is turned into output power by the law 
 
 ## Bench times
 
-The whole sign-off run of `signoff/cisdrive77.toml` took about 23 minutes on 8 cores while other long runs shared the machine. The S-parameter benches take about 7 s of CPU each with their 50 MHz steps from 60 to 95 GHz, and a compression level of 700 cycles takes about 4 CPU minutes at slow_hot. CI_TIME
+In CI the whole sign-off run of `signoff/cisdrive77.toml` took 743 s for its rows and 80 s for its faults on 8 cores. The S-parameter benches take about 7 s of CPU each with their 50 MHz steps from 60 to 95 GHz, and a compression level of 700 cycles takes about 4 CPU minutes at slow_hot. One CI run on a clean clone, with only the system folders on PATH and an empty HOME, took 881 s for `make test` and about 16 minutes in all.
 
 ## Commands
 
