@@ -28,7 +28,7 @@ signoff: gds
 	done; exit $$status
 
 law:
-	$(PYTHON) -m model.detector_law --generate
+	$(PYTHON) -m measure.law_generate --generate
 
 gds:
 	@mkdir -p $(dir $(GDS))
@@ -42,7 +42,7 @@ review:
 	$(SIGNOFF) sim $(CONFIG) sense --corner fast_cold --samples 100 -j 4 --out build/review/sense_fast_cold
 	$(SIGNOFF) sim $(CONFIG) units --corner tt --schematic --samples 20 --out build/review/units
 	$(SIGNOFF) sim $(CONFIG) detector --corner tt --samples 0 --out build/review/detector
-	$(PYTHON) -m model.detector_bench --trace build/review/detector/spec/detector/tt
+	$(PYTHON) -m measure.detector_bench --trace build/review/detector/spec/detector/tt
 
 # levels of 700 cycles beside the 40-cycle sweep, four corners at once
 STEADY_CORNERS := tt slow_hot slow_cold fast_cold

@@ -2,8 +2,8 @@ import sys
 
 import numpy as np
 
-from model import compression
-from model.wrdata import WrdataError, logged, logged_once, read, report, run_folder
+from measure import compression
+from measure.wrdata import WrdataError, logged, logged_once, read, report, run_folder
 
 VECTORS = ["time", "vout", "isup", "vsup", "pref", "vce1", "vce2", "vcb1", "vcb2", "ic1", "ic2"]
 

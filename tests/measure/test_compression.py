@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from model import compress_bench, compression
+from measure import compress_bench, compression
 
 F0 = 77e9
 
@@ -120,7 +120,7 @@ def test_pae_and_psat():
 
 def test_drive_bench_on_ngspice_case(post, case):
     # 0.1 V on 50 ohm from -20 dBm is 10 dB
-    code, figures, error = post("model.drive_bench", case("drive"))
+    code, figures, error = post("measure.drive_bench", case("drive"))
     assert code == 0, error
     assert figures == {"gain_db": pytest.approx(10.0, abs=0.05)}
 
@@ -141,7 +141,7 @@ def test_drive_bench_fails(post, tmp_path, fault, case):
     else:
         lines = wave.read_text().splitlines()
         wave.write_text("\n".join(lines[:300]) + "\n")
-    code, figures, error = post("model.drive_bench", tmp_path)
+    code, figures, error = post("measure.drive_bench", tmp_path)
     assert code != 0 and not figures and error
 
 
@@ -176,7 +176,7 @@ def expected_compress():
 
 
 def test_compress_bench_on_ngspice_case(post, case):
-    code, figures, error = post("model.compress_bench", case("compress"))
+    code, figures, error = post("measure.compress_bench", case("compress"))
     assert code == 0, error
     expected = expected_compress()
     assert set(figures) == set(expected)
@@ -241,5 +241,5 @@ def test_compress_bench_fails(post, tmp_path, fault, case):
         log.write_text(text.replace("level_cycles = 40", ""))
     else:
         log.write_text(text.replace("f0_hz = 77e9", ""))
-    code, figures, error = post("model.compress_bench", tmp_path)
+    code, figures, error = post("measure.compress_bench", tmp_path)
     assert code != 0 and not figures and error

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model.wrdata import read
+from measure.wrdata import read
 
-COIL = Path(__file__).resolve().parent.parent / "cells" / "coil.sp"
+COIL = Path(__file__).resolve().parents[2] / "cells" / "coil.sp"
 COILS = {"a": ("30p", 30e-12), "b": ("1n", 1e-9)}
 DECK = """coil impedance
 .include {coil}

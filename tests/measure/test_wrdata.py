@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.wrdata import WrdataError, logged, logged_once, read
+from measure.wrdata import WrdataError, logged, logged_once, read
 
 
 TRANSIENT = """ time            vout            isup

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.corners import worst
+from measure.corners import worst
 
 
 def test_lower_limit_picks_least_in_both_orders():

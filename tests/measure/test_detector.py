@@ -3,8 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from model import compression, detector_bench
-from model.detector_law import (LAW_FILE, Law, amplitude_from_shift, fit_offset, follower_shift, log_i0,
+from measure import compression, detector_bench
+from measure.detector_law import (LAW_FILE, Law, amplitude_from_shift, fit_offset, follower_shift, log_i0,
                                  shape_reading, sink_term)
 
 VT_27C = 0.025864925786328753

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from model import compression, wrdata
-from model.detector_law import LAW_FILE, Law
+from measure import compression, wrdata
+from measure.detector_law import LAW_FILE, Law
 
 WINDOW_CYCLES = 35
 # the deck switches ATEST from REF to DET at cycle 20, before any drive
@@ -101,7 +101,7 @@ def error_db(pavs_dbm, pout_dbm, read_dbm):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.detector_bench")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.detector_bench")
     parser.add_argument("--trace", action="store_true", help="print the reading against time, 5 cycles a row")
     parser.add_argument("--law", default=LAW_FILE, help="law file, the committed one unless given")
     parser.add_argument("run_dir", nargs="?", help="run folder, $SIGNOFF_DIR unless given")

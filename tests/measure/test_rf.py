@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import rf
+from measure import rf
 
 
 # S11, S12, S21, S22 with k and B1 worked by hand:
@@ -131,7 +131,7 @@ def copy_case(case, folder, edit=None):
 
 
 def test_sp_bench_on_ngspice_case(post, case):
-    code, figures, error = post("model.sp_bench", case("sp"))
+    code, figures, error = post("measure.sp_bench", case("sp"))
     assert code == 0, error
 
     s77 = nodal_s(77e9)
@@ -154,7 +154,7 @@ def test_sp_bench_on_ngspice_case(post, case):
 
 def test_sp_bench_fails_on_short_sweep(post, tmp_path, case):
     copy_case(case, tmp_path, lambda name, lines: lines[:100] if name == "sp_high.txt" else lines)
-    code, figures, error = post("model.sp_bench", tmp_path)
+    code, figures, error = post("measure.sp_bench", tmp_path)
     assert code != 0 and not figures
     assert "outside the data" in error
 
@@ -162,7 +162,7 @@ def test_sp_bench_fails_on_short_sweep(post, tmp_path, case):
 def test_sp_bench_fails_on_coarse_band(post, tmp_path, case):
     # every other point of the 50 MHz sweep leaves 100 MHz steps
     copy_case(case, tmp_path, lambda name, lines: lines[:1] + lines[1::2] if name == "sp_band.txt" else lines)
-    code, figures, error = post("model.sp_bench", tmp_path)
+    code, figures, error = post("measure.sp_bench", tmp_path)
     assert code != 0 and not figures
     assert "step of 1e+08 Hz from 6e+10" in error
 
@@ -170,17 +170,17 @@ def test_sp_bench_fails_on_coarse_band(post, tmp_path, case):
 def test_sp_bench_fails_on_overlapping_sweeps(post, tmp_path, case):
     band = (case("sp") / "sp_band.txt").read_text().splitlines()
     copy_case(case, tmp_path, lambda name, lines: lines + band[1:3] if name == "sp_low.txt" else lines)
-    code, figures, error = post("model.sp_bench", tmp_path)
+    code, figures, error = post("measure.sp_bench", tmp_path)
     assert code != 0 and not figures
     assert "sp_band.txt: starts at" in error
 
 
 def test_sp_bench_fails_on_garbled_or_missing_file(post, tmp_path, case):
-    code, figures, error = post("model.sp_bench", tmp_path)
+    code, figures, error = post("measure.sp_bench", tmp_path)
     assert code != 0 and not figures and "no such file" in error
 
     copy_case(case, tmp_path, lambda name, lines: None if name == "sp_band.txt" else lines)
-    code, figures, error = post("model.sp_bench", tmp_path)
+    code, figures, error = post("measure.sp_bench", tmp_path)
     assert code != 0 and not figures and "sp_band.txt: no such file" in error
 
     def garble(name, lines):
@@ -189,11 +189,11 @@ def test_sp_bench_fails_on_garbled_or_missing_file(post, tmp_path, case):
         return lines
 
     copy_case(case, tmp_path, garble)
-    code, figures, error = post("model.sp_bench", tmp_path)
+    code, figures, error = post("measure.sp_bench", tmp_path)
     assert code != 0 and not figures and "fields" in error
 
 
 def test_sp_bench_needs_all_four_parameters(post, tmp_path, case):
     copy_case(case, tmp_path, lambda name, lines: [" ".join(line.split()[:7]) for line in lines])
-    code, figures, error = post("model.sp_bench", tmp_path)
+    code, figures, error = post("measure.sp_bench", tmp_path)
     assert code != 0 and "s_2_2" in error

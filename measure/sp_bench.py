@@ -2,8 +2,8 @@ import sys
 
 import numpy as np
 
-from model import rf
-from model.wrdata import WrdataError, read, report, run_folder
+from measure import rf
+from measure.wrdata import WrdataError, read, report, run_folder
 
 F0 = 77e9
 MATCH_BAND = (76e9, 78e9)

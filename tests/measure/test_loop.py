@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.loop import LoopError, insert_probe, locate, loop_gain, phase_margin, read_wrdata
+from measure.loop import LoopError, insert_probe, locate, loop_gain, phase_margin, read_wrdata
 
 FREQ = np.logspace(3, 11, 401)
 

@@ -1,7 +1,7 @@
 import sys
 
-from model import compression
-from model.wrdata import logged_once, read, report, run_folder
+from measure import compression
+from measure.wrdata import logged_once, read, report, run_folder
 
 CYCLES = 20
 

@@ -2,7 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-SCRIPT = Path(__file__).resolve().parent.parent / "review" / "crossings_table.py"
+SCRIPT = Path(__file__).resolve().parents[2] / "review" / "crossings_table.py"
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 GAIN = "transducer gain of the whole driver at 77 GHz from a -20 dBm tone, transient"
 OP1DB = "output 1 dB compression point at 77 GHz"
