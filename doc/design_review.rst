@@ -54,7 +54,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - Stage 1 at 9 mA with a load line of about 120 ohm.
      - The model bench, which prints each stage's back-off.
-     - Not run: the model bench is not built yet and is open in signoff/pending. The stage-by-stage swing of one slow_hot sweep showed stage 2 compressing first.
+     - Met. At the driver's OP1dB, stage 1's output lies 9.9, 3.7, 6.1 and 13.4 dB below its own 1 dB point at tt, slow_hot, slow_cold and fast_cold, and stage 2 sets the driver's OP1dB at every corner (model bench of the sign-off run, extracted core).
    * - R8
      - A series L with R in parallel with a small L has Q falling as 1/f above 77 GHz, so k and B1 look better at 150 GHz than they are.
      - medium
@@ -110,13 +110,13 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
    * - V6
      - model/ holds the benches' measurement code, and detector_bench and detector_law import each other.
      - low
-     - Belongs to the model's step, which moves the measurement code into its own package.
-     - The model's step.
-     - Not changed here.
+     - The measurement code (k and B1, compression, the wrdata reader, the loop gain, worst-corner picking, the detector bench and law) moved into its own package, measure/, and model/ holds the driver's model alone. The law's generation moved into measure/law_generate.py, and the follower's equation, which the law and the model share, into model/follower.py, so no two modules import each other and model/ imports nothing from measure/.
+     - The Python tests, which import every module.
+     - Fixed. The tests moved with their code into tests/measure/ and tests/model/.
    * - V7
      - The detector law's tap ratio and slope were fitted on the typical run, against the same error that the row judges.
      - medium
-     - The law keeps its form and solves R - offset + VT ln(1 + R/V(REF)) = VT ln I0(A/VT) for the tap amplitude A, which carries the follower's rising current into its resistive sink. The tap ratio is the divider's, 0.512 from one AC run at tt, times the match's ratio of C4 to RFOUT, 1.236; VT comes from V(REF) at the die temperature. The offset at 0 dBm at tt is the only fitted constant, and ``make law`` writes it with the rest to model/detector_law.json.
+     - The law keeps its form and solves R - offset + VT ln(1 + R/V(REF)) = VT ln I0(A/VT) for the tap amplitude A, which carries the follower's rising current into its resistive sink. The tap ratio is the divider's, 0.512 from one AC run at tt, times the match's ratio of C4 to RFOUT, 1.236; VT comes from V(REF) at the die temperature. The offset at 0 dBm at tt is the only fitted constant, and ``make law`` writes it with the rest to measure/detector_law.json.
      - Row detector_error with that law.
      - Met on the extracted core: at most 0.80, 0.80, 0.99 and 0.96 dB at tt, slow_hot, slow_cold and fast_cold over 10 draws each (CI's sign-off run). At the crossing fast_hot_low it reads 1.63 dB, which is listed.
    * - V8
@@ -168,7 +168,7 @@ A second reading of the plan and the specification raised five cases, none simul
    * - C5
      - Signed error figures let a low sense reading or a stage that never starts pass a one-sided limit.
      - medium
-     - The sense bench prints the larger magnitude of its two stages' errors, and the start-up bench the largest magnitude of its three currents' errors. The model's error is not built yet and takes the same rule.
+     - The sense bench prints the larger magnitude of its two stages' errors, and the start-up bench the largest magnitude of its three currents' errors. The model bench prints the magnitude of the model's OP1dB error.
      - Rows sense_error and startup.
      - Already handled in the first cut's benches; the fault tests/faults/sense_pulldown_on_d1.patch reads -29.5% at tt and is caught by sense_error.
 
@@ -195,7 +195,7 @@ After the core was drawn at its final unit counts, the chosen bias was read and 
      - ``make steady`` produced no table, because signoff stopped each long run at its 30-minute limit, and its script asked the 40-cycle runs for a drift figure that only long runs print.
      - medium
      - The compress bench now allows 120 minutes, and the script asks only the long runs for their drift, with its test data corrected.
-     - Fixed in the bench and the script; the table has not been rerun.
+     - Fixed. ``make steady`` ran all eight long levels at the four corners within the 120 minutes and printed its table: steady OP1dB of 6.89, 3.96, 6.16 and 9.99 dBm at tt, slow_hot, slow_cold and fast_cold. Three long levels still drift by 0.020 to 0.029 dB over their last 100 cycles, so the target ended with its failure status.
    * - B3
      - The cascode-base loop read 43.4 degrees at slow_cold on the extracted core, because the drawn wiring puts 12.7 fF on its 26 kohm node P.
      - high

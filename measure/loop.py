@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.wrdata import WrdataError, environment_path
+
 # loop name, subcircuit, its instance in pa_core, device, terminal cut from its node
 LOOPS = [
     ("mirror", "bias_mirror", "xmirror", "xqc", 0),
@@ -191,20 +193,10 @@ def bench_deck(header, cells, loops):
     return "\n".join(lines) + "\n"
 
 
-def _path_from(variable):
-    value = os.environ.get(variable)
-    if not value:
-        raise LoopError(f"{variable} is not set")
-    path = Path(value)
-    if not path.exists():
-        raise LoopError(f"{path} is missing")
-    return path.resolve()
-
-
 def run():
-    header = _path_from("SIGNOFF_HEADER")
-    netlist = _path_from("SIGNOFF_NETLIST")
-    folder = _path_from("SIGNOFF_DIR")
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    folder = environment_path("SIGNOFF_DIR")
 
     # one probe per cut, shared by every instance of a subcircuit
     text = netlist.read_text()
@@ -263,7 +255,7 @@ def run():
 def main():
     try:
         run()
-    except (LoopError, OSError, subprocess.TimeoutExpired) as error:
+    except (LoopError, WrdataError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     return 0

@@ -127,6 +127,17 @@ def logged_once(path, name):
     return values[0]
 
 
+def environment_path(variable):
+    """A path that signoff hands a command bench in its environment, which must exist."""
+    value = os.environ.get(variable)
+    if not value:
+        raise WrdataError(f"{variable} is not set")
+    path = Path(value)
+    if not path.exists():
+        raise WrdataError(f"{path} is missing")
+    return path.resolve()
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -8,10 +8,19 @@ COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Statu
 LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "cisdrive77.limits.toml"
 
 
-def row_abouts(limits=LIMITS):
+def read_limits(limits=LIMITS):
     with open(limits, "rb") as handle:
-        specs = tomllib.load(handle).get("spec", [])
+        return tomllib.load(handle)
+
+
+def row_abouts(limits=LIMITS):
+    specs = read_limits(limits).get("spec", [])
     return {spec["name"]: spec.get("about", spec["name"]) for spec in specs}
+
+
+def row_corners(limits=LIMITS):
+    specs = read_limits(limits).get("spec", [])
+    return {spec["name"]: spec["corners"] for spec in specs if "corners" in spec}
 
 
 def read_table(path):
@@ -97,7 +106,9 @@ def cell(row):
     return text
 
 
-def merge(tables, abouts):
+def merge(tables, abouts, own_corners=None, limit_corners=()):
+    # signoff sim --corner judges every row at the corners given, so a figure at a corner that its row leaves out gates nothing
+    own_corners = own_corners or {}
     known = list(abouts)
     order = []
     for rows in tables.values():
@@ -108,24 +119,47 @@ def merge(tables, abouts):
     for name in order:
         first = next(rows[name] for rows in tables.values() if name in rows)
         limit = f"{first['Limit']} {first['Unit']}".strip()
-        cells = [cell(rows.get(name)) for rows in tables.values()]
+        cells = []
+        for column, rows in tables.items():
+            text = cell(rows.get(name))
+            outside = column in limit_corners and column not in own_corners.get(name, [column])
+            if outside and rows.get(name) and rows[name]["Worst"]:
+                text += ", outside the row's corners"
+            cells.append(text)
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+def gaps(tables, abouts):
+    found = []
+    for column, rows in tables.items():
+        for name in abouts:
+            if name not in rows:
+                found.append(f"{name} at {column}: not run")
+            elif not rows[name]["Worst"]:
+                found.append(f"{name} at {column}: {rows[name]['Status']}")
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 review/crossings_table.py")
     parser.add_argument("folder", help="the folder that holds a folder of signoff sim outputs a crossing")
-    parser.add_argument("crossings", nargs="+")
+    parser.add_argument("crossings", nargs="+", help="crossings or corners, one folder each")
+    parser.add_argument("--complete", action="store_true", help="fail unless every row of the limits has a figure at each")
     arguments = parser.parse_args(argv)
     try:
         abouts = row_abouts()
+        corners = [corner["name"] for corner in read_limits().get("corner", [])]
         tables = {name: read_crossing(pathlib.Path(arguments.folder) / name, abouts) for name in arguments.crossings}
     except ValueError as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1
-    print(merge(tables, abouts))
-    return 0
+    print(merge(tables, abouts, row_corners(), corners))
+
+    missing = gaps(tables, abouts) if arguments.complete else []
+    for gap in missing:
+        print(f"crossings_table: no figure for {gap}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

@@ -89,3 +89,24 @@ def test_row_in_two_runs_fails(tmp_path):
     write(tmp_path, "hot", rows, run="draws")
     code, _, error = table(tmp_path, "hot")
     assert code == 1 and "two runs" in error
+
+
+def test_rows_outside_their_corners_are_marked(tmp_path):
+    write(tmp_path, "tt", [("function_tt", GAIN, 25.1, "dB", "tt", "met on the schematic")])
+    write(tmp_path, "fast_cold", [("function_tt", GAIN, 29.7, "dB", "fast_cold", "met on the schematic")])
+    code, out, _ = table(tmp_path, "tt", "fast_cold")
+    assert code == 0
+    assert out.splitlines()[2] == "| function_tt | at least 6 dB | 25.1 dB | 29.7 dB, outside the row's corners |"
+
+
+def test_complete_table_needs_every_row(tmp_path):
+    write(tmp_path, "tt", [("op1db", OP1DB, 10.3, "dBm", "tt", "met on the schematic")])
+    write(tmp_path, "tt", [("sense_error", SENSE, "", "%", "", "not measured")], run="draws")
+    code, out, _ = table(tmp_path, "tt")
+    assert code == 0 and "| op1db |" in out
+
+    code, out, error = table(tmp_path, "tt", "--complete")
+    assert code == 1 and "| op1db | at least 6 dBm | 10.3 dBm |" in out
+    assert "no figure for sense_error at tt: not measured" in error
+    assert "no figure for function at tt: not run" in error
+    assert "for op1db at tt" not in error

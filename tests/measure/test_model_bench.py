@@ -1,0 +1,110 @@
+import numpy as np
+import pytest
+
+from measure import model_bench
+from measure.wrdata import WrdataError
+from model.detector import Detector
+from model.driver import dbm_to_wave
+from model.follower import thermal_voltage
+from model.rapp import Stage
+
+F0 = 77e9
+FIRST = complex(2.8, -6.1)
+SECOND = complex(1.5, 2.1)
+STAGE1 = Stage(gain=0.9, vsat=0.3, knee=1.2)
+STAGE2 = Stage(gain=21.0, vsat=1.6, knee=1.3)
+PAVS = [-30, -16, -10, -6, -3, 0, 3, 6]
+EMF = [0.01, 0.04, 0.08, 0.12, 0.16, 0.226, 0.32, 0.453]
+TAPS = [0.1, 0.14, 0.2, 0.28, 0.4, 0.56, 0.8, 1.1, 1.5, 2.0]
+DETECTOR = Detector(slope=0.6, offset=-0.015, match=1.0, floor=0.0, vt=thermal_voltage(27.0), vref=0.79)
+
+
+def wave_file(path, cycles, **amplitudes):
+    time = np.arange(64 * cycles + 1) / (64 * F0)
+    columns = [time]
+    for value in amplitudes.values():
+        columns.append(value[0] + value[1] * np.sin(2 * np.pi * F0 * time))
+    rows = [" ".join(f"{x:.9e}" for x in row) for row in np.column_stack(columns)]
+    path.write_text(" ".join(["time", *amplitudes]) + "\n" + "\n".join(rows) + "\n")
+
+
+@pytest.fixture(autouse=True)
+def typical_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
+def single_runs(folder):
+    (folder / "ports.log").write_text(
+        f"zout1_re = {FIRST.real}\nzout1_im = {FIRST.imag}\nzin2_re = {SECOND.real}\nzin2_im = {SECOND.imag}\n")
+
+    log = ["f0_hz = 77e9", "level_cycles = 40"]
+    for k, pavs in enumerate(PAVS, start=1):
+        log.append(f"pavs_dbm = {pavs}")
+        wave_file(folder / f"stage1_{k}.txt", 40, vout=(0.0, float(STAGE1.output(dbm_to_wave(pavs)))))
+    (folder / "stage1.log").write_text("\n".join(log) + "\n")
+
+    log = ["f0_hz = 77e9", "level_cycles = 40"]
+    share = abs(SECOND / (FIRST + SECOND))
+    for k, emf in enumerate(EMF, start=1):
+        log.append(f"emf_v = {emf}")
+        out = float(STAGE2.output(emf * share))
+        wave_file(folder / f"stage2_{k}.txt", 40, vout=(0.0, out), vcollector=(2.5, 1.24 * out))
+    (folder / "stage2.log").write_text("\n".join(log) + "\n")
+
+    log = ["f0_hz = 77e9", "level_cycles = 60"]
+    for k, tap in enumerate(TAPS, start=1):
+        log.append(f"tap_v = {tap}")
+        reading = float(DETECTOR.from_collector(tap))
+        wave_file(folder / f"detector_{k}.txt", 60, vtap=(0.0, tap), reading=(reading, 0.0), vref=(0.79, 0.0))
+    (folder / "detector.log").write_text("\n".join(log) + "\n")
+    (folder / "noise.log").write_text("noise_v = 8e-05\n")
+    return model_bench.split_impedances(folder / "ports.log")
+
+
+def test_single_runs_give_back_their_stages(tmp_path):
+    first, second = single_runs(tmp_path)
+    driver, detector, fits = model_bench.characterise(tmp_path, first, second)
+    assert driver.stage1.gain == pytest.approx(STAGE1.gain, rel=1e-3)
+    assert driver.stage1.vsat == pytest.approx(STAGE1.vsat, rel=1e-2)
+    assert driver.stage2.knee == pytest.approx(STAGE2.knee, rel=1e-2)
+    assert detector.slope == pytest.approx(DETECTOR.slope, rel=1e-3)
+    assert detector.offset == pytest.approx(DETECTOR.offset, abs=1e-4)
+    assert detector.match == pytest.approx(1.24, rel=1e-3)
+    assert max(fits.values()) < 0.01
+
+
+def test_missing_single_stage_run_fails(tmp_path):
+    first, second = single_runs(tmp_path)
+    (tmp_path / "stage2_5.txt").unlink()
+    with pytest.raises(WrdataError):
+        model_bench.characterise(tmp_path, first, second)
+
+
+def test_garbled_single_stage_run_fails(tmp_path):
+    first, second = single_runs(tmp_path)
+    path = tmp_path / "stage1_4.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WrdataError):
+        model_bench.characterise(tmp_path, first, second)
+
+
+def test_extra_level_file_fails(tmp_path):
+    first, second = single_runs(tmp_path)
+    (tmp_path / "stage1_9.txt").write_text((tmp_path / "stage1_8.txt").read_text())
+    with pytest.raises(model_bench.BenchError):
+        model_bench.characterise(tmp_path, first, second)
+
+
+def test_split_with_negative_resistance_fails(tmp_path):
+    (tmp_path / "ports.log").write_text("zout1_re = -1\nzout1_im = 2\nzin2_re = 1\nzin2_im = 1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.split_impedances(tmp_path / "ports.log")
+
+
+def test_port_networks_block_dc():
+    capacitive = model_bench.port_network("load", complex(3, -6))
+    inductive = model_bench.port_network("load", complex(1.5, 2))
+    assert "c1 P a" in capacitive and "cblock" not in capacitive
+    assert "cblock P a" in inductive and "l1 b N" in inductive
