@@ -22,7 +22,8 @@ vstep step 0 pwl(0 0 519.481p 0
 + 2338.662p {10**(8/20)} 3246.753p {10**(8/20)}
 + 3247.753p {10**(12/20)} 4155.844p {10**(12/20)}
 + 4156.844p {10**(16/20)} 5064.935p {10**(16/20)}
-+ 5065.935p {10**(20/20)} 5974.026p {10**(20/20)})
++ 5065.935p {10**(20/20)} 5974.026p {10**(20/20)}
++ 5975.026p {10**(24/20)} 6883.117p {10**(24/20)})
 vscale scale 0 dc 0
 bsrc src 0 v = v(scale)*v(step)*sin(2*pi*77e9*time)
 vac src emf dc 0 ac 1
@@ -48,12 +49,12 @@ echo "ref_cycles = 40"
 echo "level_cycles = 70"
 echo "tap_divider = $&tap_divider"
 echo "tap_match = $&tap_match"
-repeat 6
+repeat 7
   echo "pavs_dbm = $&pavs"
   let pavs = pavs + 4
 end
 
-tran 0.25p 5974.026p
+tran 0.25p 6883.117p
 let vout = v(rfout)
 let vatest = v(atest)
 set wr_vecnames

@@ -20,7 +20,9 @@ from model.rapp import FitError, fit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
-RUNS = ("stage1", "stage2", "detector", "noise", "driver")
+# the whole driver's sweep is split in two so that its slow levels near compression run beside the rest
+RUNS = ("driver_high", "driver_low", "stage2", "stage1", "detector", "noise")
+DRIVER_RUNS = ("driver_low", "driver_high")
 CARRIER_HZ = 77e9
 # series capacitor that keeps the bench's port networks off the split's DC
 BLOCK_F = 100e-12
@@ -41,30 +43,55 @@ def upper_levels():
     return text + "\n" + "\n".join(kept) + "\n"
 
 
-def simulate(folder, name):
-    shutil.copy(DECKS / f"{name}.sp", folder / f"{name}.sp")
-    for stale in folder.glob(f"{name}_*.txt"):
-        stale.unlink()
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=1800)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {name}.sp, see {log}")
-    for line in log.read_text().splitlines():
+def start(folder, name, shared):
+    """Start one deck in a folder of its own, beside copies of the files that it includes."""
+    work = folder / name
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir()
+    shutil.copy(DECKS / f"{name}.sp", work / f"{name}.sp")
+    for path in shared:
+        shutil.copy(path, work / path.name)
+    log = open(work / f"{name}.log", "w")
+    return name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder, run):
+    name, log, process = run
+    try:
+        code = process.wait(timeout=1800)
+    finally:
+        log.close()
+    path = folder / name / f"{name}.log"
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} on {name}.sp, see {path}")
+    for line in path.read_text(errors="replace").splitlines():
         if re.match(r"\s*error\b", line, re.IGNORECASE):
             raise BenchError(f"{name}.sp: {line.strip()}")
-    return log
+
+
+def simulate(folder, names, shared):
+    # the decks share no results, so each runs on its own thread at once
+    runs = [start(folder, name, shared) for name in names]
+    problems = []
+    for run in runs:
+        try:
+            finish(folder, run)
+        except (BenchError, subprocess.TimeoutExpired) as error:
+            run[2].kill()
+            problems.append(str(error))
+    if problems:
+        raise BenchError("; ".join(problems))
 
 
 def levels(folder, name, vectors, drive="pavs_dbm"):
     """Drive of each level and its waves, checked against the files written."""
-    log = folder / f"{name}.log"
+    log = folder / name / f"{name}.log"
     pavs = np.array(logged(log, drive))
     if pavs.size < 4:
         raise BenchError(f"{log}: {pavs.size} levels logged, need at least four")
-    waves = [read(folder / f"{name}_{k}.txt", vectors) for k in range(1, pavs.size + 1)]
-    if (folder / f"{name}_{pavs.size + 1}.txt").exists():
+    waves = [read(folder / name / f"{name}_{k}.txt", vectors) for k in range(1, pavs.size + 1)]
+    if (folder / name / f"{name}_{pavs.size + 1}.txt").exists():
         raise BenchError(f"{name}: more level files than logged levels")
     return pavs, waves
 
@@ -103,7 +130,7 @@ def port_network(name, impedance):
 
 
 def stage_sweep(folder, name, output, drive):
-    log = folder / f"{name}.log"
+    log = folder / name / f"{name}.log"
     f0 = logged_once(log, "f0_hz")
     cycles = window(logged_once(log, "level_cycles"))
     drives, waves = levels(folder, name, [output], drive)
@@ -128,7 +155,7 @@ def characterise(folder, first, second):
     # the output match is passive, so the lowest level gives the collector's share of RFOUT
     match = amplitude(waves2[0], "vcollector", f0, cycles) / out2[0]
 
-    log = folder / "detector.log"
+    log = folder / "detector" / "detector.log"
     taps = np.array(logged(log, "tap_v"))
     if taps.size < 3:
         raise BenchError(f"{log}: {taps.size} detector levels, need at least three")
@@ -136,11 +163,11 @@ def characterise(folder, first, second):
     detector_cycles = window(logged_once(log, "level_cycles"))
     tap_amplitude, tap_reading, vref = [], [], []
     for k in range(1, taps.size + 1):
-        data = read(folder / f"detector_{k}.txt", ["vtap", "reading", "vref"])
+        data = read(folder / "detector" / f"detector_{k}.txt", ["vtap", "reading", "vref"])
         tap_amplitude.append(amplitude(data, "vtap", f0_detector, detector_cycles))
         tap_reading.append(compression.average(data["time"], data["reading"], f0_detector, detector_cycles))
         vref.append(compression.average(data["time"], data["vref"], f0_detector, detector_cycles))
-    noise = logged_once(folder / "noise.log", "noise_v")
+    noise = logged_once(folder / "noise" / "noise.log", "noise_v")
     if noise <= 0:
         raise BenchError(f"the detector's .noise reads {noise} V")
 
@@ -163,10 +190,20 @@ def characterise(folder, first, second):
 
 
 def transistors(folder):
-    log = folder / "driver.log"
-    f0 = logged_once(log, "f0_hz")
-    cycles = window(logged_once(log, "level_cycles"))
-    pavs, waves = levels(folder, "driver", ["vout", "reading", "vref"])
+    pavs, waves, cycles = [], [], []
+    for name in DRIVER_RUNS:
+        log = folder / name / f"{name}.log"
+        f0 = logged_once(log, "f0_hz")
+        cycles.append(window(logged_once(log, "level_cycles")))
+        drives, data = levels(folder, name, ["vout", "reading", "vref"])
+        pavs += list(drives)
+        waves += data
+    if len(set(cycles)) != 1:
+        raise BenchError("the two parts of the driver's sweep use different level lengths")
+    pavs = np.array(pavs)
+    if np.any(np.diff(pavs) <= 0):
+        raise BenchError("the driver's levels do not rise from one part of the sweep to the next")
+    cycles = cycles[0]
     pout = np.array([amplitude_to_dbm(amplitude(data, "vout", f0, cycles)) for data in waves])
     reading = np.array([compression.average(data["time"], data["reading"], f0, cycles) for data in waves])
     vref = compression.average(waves[0]["time"], waves[0]["vref"], f0, cycles)
@@ -195,13 +232,14 @@ def run():
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     folder = environment_path("SIGNOFF_DIR")
-    (folder / "model_header.spice").write_text(header.read_text())
-    (folder / "model_cells.spice").write_text(netlist.read_text() + "\n" + upper_levels())
-    simulate(folder, "ports")
-    first, second = split_impedances(folder / "ports.log")
-    (folder / "model_ports.spice").write_text(port_network("second_input", second) + port_network("first_output", first))
-    for name in RUNS:
-        simulate(folder, name)
+    shared = [folder / "model_header.spice", folder / "model_cells.spice"]
+    shared[0].write_text(header.read_text())
+    shared[1].write_text(netlist.read_text() + "\n" + upper_levels())
+    simulate(folder, ["ports"], shared)
+    first, second = split_impedances(folder / "ports" / "ports.log")
+    shared.append(folder / "model_ports.spice")
+    shared[2].write_text(port_network("second_input", second) + port_network("first_output", first))
+    simulate(folder, RUNS, shared)
 
     driver, detector, fits = characterise(folder, first, second)
     pavs, pout, reading, vref = transistors(folder)

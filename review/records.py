@@ -17,7 +17,7 @@ from model.detector import Detector  # noqa: E402
 from model.driver import Driver, dbm_to_wave  # noqa: E402
 from model.rapp import Stage  # noqa: E402
 
-PROCESSES = {"tt": "typical", "slow_hot": "slow (ss, wcs, 2.375 V)", "fast_cold": "fast (ff, bcs, 2.625 V)"}
+PROCESSES = {"tt": "typical, 2.5 V", "slow_hot": "ss and wcs, 2.375 V", "fast_cold": "ff and bcs, 2.625 V"}
 TEMPS_C = (-40, -7, 27, 60, 93, 125)
 # each specification corner is one point of the temperature sweeps
 CORNERS = {"tt": ("tt", 27), "slow_hot": ("slow_hot", 125), "slow_cold": ("slow_hot", -40),
@@ -91,8 +91,8 @@ def steady_table(records, steady):
 
 
 def temperature_table(folder):
-    lines = ["| temperature | " + " | ".join(f"{name} model | {name} transistors, 40 cycles"
-                                             for name in PROCESSES) + " |",
+    lines = ["| temperature | " + " | ".join(f"{label}, model | {label}, transistors"
+                                             for label in PROCESSES.values()) + " |",
              "|---|" + "---|---|" * len(PROCESSES)]
     worst = 0.0
     for temp in TEMPS_C:

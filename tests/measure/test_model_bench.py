@@ -33,32 +33,34 @@ def typical_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
 
 
-def single_runs(folder):
-    (folder / "ports.log").write_text(
+def single_runs(root):
+    for name in ("ports", "stage1", "stage2", "detector", "noise"):
+        (root / name).mkdir()
+    (root / "ports" / "ports.log").write_text(
         f"zout1_re = {FIRST.real}\nzout1_im = {FIRST.imag}\nzin2_re = {SECOND.real}\nzin2_im = {SECOND.imag}\n")
 
     log = ["f0_hz = 77e9", "level_cycles = 40"]
     for k, pavs in enumerate(PAVS, start=1):
         log.append(f"pavs_dbm = {pavs}")
-        wave_file(folder / f"stage1_{k}.txt", 40, vout=(0.0, float(STAGE1.output(dbm_to_wave(pavs)))))
-    (folder / "stage1.log").write_text("\n".join(log) + "\n")
+        wave_file(root / "stage1" / f"stage1_{k}.txt", 40, vout=(0.0, float(STAGE1.output(dbm_to_wave(pavs)))))
+    (root / "stage1" / "stage1.log").write_text("\n".join(log) + "\n")
 
     log = ["f0_hz = 77e9", "level_cycles = 40"]
     share = abs(SECOND / (FIRST + SECOND))
     for k, emf in enumerate(EMF, start=1):
         log.append(f"emf_v = {emf}")
         out = float(STAGE2.output(emf * share))
-        wave_file(folder / f"stage2_{k}.txt", 40, vout=(0.0, out), vcollector=(2.5, 1.24 * out))
-    (folder / "stage2.log").write_text("\n".join(log) + "\n")
+        wave_file(root / "stage2" / f"stage2_{k}.txt", 40, vout=(0.0, out), vcollector=(2.5, 1.24 * out))
+    (root / "stage2" / "stage2.log").write_text("\n".join(log) + "\n")
 
     log = ["f0_hz = 77e9", "level_cycles = 60"]
     for k, tap in enumerate(TAPS, start=1):
         log.append(f"tap_v = {tap}")
         reading = float(DETECTOR.from_collector(tap))
-        wave_file(folder / f"detector_{k}.txt", 60, vtap=(0.0, tap), reading=(reading, 0.0), vref=(0.79, 0.0))
-    (folder / "detector.log").write_text("\n".join(log) + "\n")
-    (folder / "noise.log").write_text("noise_v = 8e-05\n")
-    return model_bench.split_impedances(folder / "ports.log")
+        wave_file(root / "detector" / f"detector_{k}.txt", 60, vtap=(0.0, tap), reading=(reading, 0.0), vref=(0.79, 0.0))
+    (root / "detector" / "detector.log").write_text("\n".join(log) + "\n")
+    (root / "noise" / "noise.log").write_text("noise_v = 8e-05\n")
+    return model_bench.split_impedances(root / "ports" / "ports.log")
 
 
 def test_single_runs_give_back_their_stages(tmp_path):
@@ -75,14 +77,14 @@ def test_single_runs_give_back_their_stages(tmp_path):
 
 def test_missing_single_stage_run_fails(tmp_path):
     first, second = single_runs(tmp_path)
-    (tmp_path / "stage2_5.txt").unlink()
+    (tmp_path / "stage2" / "stage2_5.txt").unlink()
     with pytest.raises(WrdataError):
         model_bench.characterise(tmp_path, first, second)
 
 
 def test_garbled_single_stage_run_fails(tmp_path):
     first, second = single_runs(tmp_path)
-    path = tmp_path / "stage1_4.txt"
+    path = tmp_path / "stage1" / "stage1_4.txt"
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -92,7 +94,7 @@ def test_garbled_single_stage_run_fails(tmp_path):
 
 def test_extra_level_file_fails(tmp_path):
     first, second = single_runs(tmp_path)
-    (tmp_path / "stage1_9.txt").write_text((tmp_path / "stage1_8.txt").read_text())
+    (tmp_path / "stage1" / "stage1_9.txt").write_text((tmp_path / "stage1" / "stage1_8.txt").read_text())
     with pytest.raises(model_bench.BenchError):
         model_bench.characterise(tmp_path, first, second)
 
@@ -108,3 +110,27 @@ def test_port_networks_block_dc():
     inductive = model_bench.port_network("load", complex(1.5, 2))
     assert "c1 P a" in capacitive and "cblock" not in capacitive
     assert "cblock P a" in inductive and "l1 b N" in inductive
+
+
+def driver_runs(root, low, high):
+    for name, drives in (("driver_low", low), ("driver_high", high)):
+        (root / name).mkdir()
+        log = ["f0_hz = 77e9", "level_cycles = 40"]
+        for k, pavs in enumerate(drives, start=1):
+            log.append(f"pavs_dbm = {pavs}")
+            out = float(STAGE2.output(STAGE1.output(dbm_to_wave(pavs))))
+            wave_file(root / name / f"{name}_{k}.txt", 40, vout=(0.0, out), reading=(0.1, 0.0), vref=(0.79, 0.0))
+        (root / name / f"{name}.log").write_text("\n".join(log) + "\n")
+
+
+def test_driver_sweep_joins_its_two_parts(tmp_path):
+    driver_runs(tmp_path, [-40, -34, -30, -26], [-11, -8, -5, -1, 4])
+    pavs, pout, reading, vref = model_bench.transistors(tmp_path)
+    assert list(pavs) == [-40, -34, -30, -26, -11, -8, -5, -1, 4]
+    assert pout.size == 9 and vref == pytest.approx(0.79)
+
+
+def test_driver_parts_out_of_order_fail(tmp_path):
+    driver_runs(tmp_path, [-40, -34, -30, -6], [-11, -8, -5, -1, 4])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistors(tmp_path)

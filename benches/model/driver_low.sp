@@ -1,4 +1,4 @@
-cisdrive77 model: whole driver against drive, with its detector reading
+cisdrive77 model: whole driver at low drive, with its detector reading
 .include model_header.spice
 .include model_cells.spice
 
@@ -29,7 +29,7 @@ echo "f0_hz = 77e9"
 echo "level_cycles = $&cycles"
 let tstop = cycles/77e9
 let level = 1
-foreach pavs -36 -30 -26 -22 -18 -14 -11 -8 -5 -1 4
+foreach pavs -40 -34 -30 -26 -22 -18 -14
   let amp = sqrt(8*50*1e-3*10^($pavs/10))
   alter @vsrc[sin] = [ 0 $&amp 77e9 ]
   tran 0.2p $&tstop
@@ -37,7 +37,7 @@ foreach pavs -36 -30 -26 -22 -18 -14 -11 -8 -5 -1 4
   let vout = v(rfout)
   let reading = v(xdut.xdrv.det) - v(xdut.xdrv.ref)
   let vref = v(xdut.xdrv.ref)
-  wrdata driver_{$&level}.txt vout reading vref
+  wrdata driver_low_{$&level}.txt vout reading vref
   let level = level + 1
 end
 .endc

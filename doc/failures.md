@@ -88,3 +88,11 @@ The first port network that stood for stage 1's output impedance put a blocking 
 ## Detector model as a straight line
 
 A straight line in the collector amplitude, fitted from -6 dBm to OP1dB, missed the transistors' reading by 17 mV (1.46 dB through the law) at slow_hot, because the reading's slope rises from 0.33 to 0.47 over that range. The model now uses the follower's own equation (VT ln I0 with the sink's load) with two fitted constants, the tap's share k and an offset, which brought the largest difference to between 1.3 and 5.6 mV (0.12 to 0.28 dB through the tester's law) at the four corners of the sign-off run. Part of the first figure was the comparison itself, which read the transistors between levels 12 dB apart as a straight line in dBm, and the bench now reads between levels as a straight line in amplitude, with two more levels below -18 dBm.
+
+## Levels that ran short on the schematic core at fast_cold
+
+The schematic core has 31.8 dB of gain at fast_cold, 2 dB more than the extracted one. The detector bench's six levels, placed from the small-signal gain, then ended 0.93 to 0.99 dB into compression in four of ten draws, and those draws gave no figure. The model bench's lowest level of -36 dBm already gave -4.4 dBm at RFOUT, above the -5 dBm where the detector's range starts, and the bench stopped. The detector bench now has a seventh level 4 dB higher, and the model bench starts at -40 dBm, and both read at fast_cold on the schematic core (0.89 dB of detector error at worst, 0.49 dB of model error).
+
+## Model bench at the end of the sign-off run
+
+The sign-off run schedules the model bench after every other row's bench, and its four corners took 440 to 700 s on one thread each, so `make test` took 1890 s. The bench's decks share no results, so they now run side by side, each in a folder of its own, with the whole driver's sweep split into its low and its high levels. Run alone at fast_cold, the bench now takes 3.6 minutes and prints the same figures, where its decks one after another took 11.6 minutes in the sign-off run beside the other three corners.
