@@ -24,7 +24,7 @@ The core pa_core (both stages, the mirror bias, both cascode-base biases and the
 
 ## Results
 
-Every figure in the first table comes from the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on the circuits of this commit, with pa_core extracted from its layout. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench of the same run.
+Every figure in the first table comes from the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on the circuits of this commit, with pa_core extracted from its layout. CI's run on a clean clone printed the same figures as the run on the working tree. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench of the same run.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ Every other row is met at the crossings too. The detector misses at fast_hot_low
 
 ## Bench times
 
-The sign-off run schedules the benches in the order of the rows, so the detector's 40 draws (about 150 s each on one thread) and then the model bench at the four corners set its length. Before the model bench's decks ran side by side, `signoff run signoff/cisdrive77.toml` took 1665 s for its rows and 157 s for its faults on 8 cores, and `make test` took 1890 s. The model bench alone takes 3.6 minutes at fast_cold with its decks side by side, and a compression level of 700 cycles takes about 4 CPU minutes at slow_hot.
+The sign-off run schedules the benches in the order of the rows, so the detector's 40 draws (about 150 s each on one thread) and then the model bench at the four corners set its length. Before the model bench's decks ran side by side, `signoff run signoff/cisdrive77.toml` took 1665 s for its rows and 157 s for its faults on 8 cores, and `make test` took 1890 s. The model bench alone takes 3.6 minutes at fast_cold with its decks side by side, and a compression level of 700 cycles takes about 4 CPU minutes at slow_hot. With the decks side by side, CI on a clean clone (only the system folders on PATH, an empty HOME) took 1320 s for the rows and 157 s for the faults of `signoff/cisdrive77.toml`, 1550 s for `make test` and 1567 s (26 minutes) in all on 8 cores.
 
 ## Commands
 
