@@ -43,7 +43,7 @@ The core pa_core holds both stages, the mirror bias with its sense units and bot
 | stage 2 current | 24.08 mA | 23.90 mA | 24.05 mA | 24.34 mA |
 | supply power, zero drive to OP1dB, largest | 104.6 mW | 93.7 mW | 95.5 mW | 116.9 mW |
 
-The stage currents are read at the collector feeds at the lowest level (-30 dBm), and the power includes the reference, from the compress bench of the sign-off run (extracted core). The specification holds DC power at typical (at most 110 mW), and the fast_cold figure is given for the supply's design. Stage 1 has 9 units of three npn13G2 Nx=1 instances (7 main, 2 sense) and two common-base devices of Nx=8. Stage 2 has 24 units of two instances (20 main, 4 sense) and three common-base devices of Nx=10. The common-emitter collectors sit at 0.9 V, held by the cascode-base biases.
+The stage currents are read at the collector feeds at the lowest level (-30 dBm), and the power includes the reference, from the compress bench of the sign-off run (extracted core). The specification holds DC power at typical (at most 110 mW), and the fast_cold figure is given for the supply's design. The typical figure meets the specification but lies above the 98 mW that the architecture budgets at OP1dB. Stage 1 has 9 units of three npn13G2 Nx=1 instances (7 main, 2 sense) and two common-base devices of Nx=8. Stage 2 has 24 units of two instances (20 main, 4 sense) and three common-base devices of Nx=10. The common-emitter collectors sit at 0.9 V, held by the cascode-base biases.
 
 The supply currents at zero drive with every enable low come from the tester bench on the extracted core (`make limits`, nominal dies). The rest is what the two stages do not draw: the mirror's reference and helpers, both cascode-base biases and the detector.
 
