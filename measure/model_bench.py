@@ -15,7 +15,7 @@ from measure.detector_law import Law
 from measure.wrdata import WrdataError, environment_path, logged, logged_once, read
 from model.detector import Detector, fit_slope
 from model.follower import thermal_voltage
-from model.driver import REFERENCE_OHM, Driver, amplitude_to_dbm, dbm_to_wave
+from model.driver import Driver, amplitude_to_dbm, dbm_to_wave
 from model.rapp import FitError, fit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,7 +27,7 @@ CARRIER_HZ = 77e9
 # series capacitor that keeps the bench's port networks off the split's DC
 BLOCK_F = 100e-12
 LOW_END_DBM = -5.0
-# the detector line is fitted from a little below the low end to a little past OP1dB
+# the detector is fitted from a little below the low end to a little past OP1dB
 LINE_MARGIN_DB = 1.0
 
 
@@ -156,17 +156,16 @@ def characterise(folder, first, second):
     match = amplitude(waves2[0], "vcollector", f0, cycles) / out2[0]
 
     log = folder / "detector" / "detector.log"
-    taps = np.array(logged(log, "tap_v"))
-    if taps.size < 3:
-        raise BenchError(f"{log}: {taps.size} detector levels, need at least three")
     f0_detector = logged_once(log, "f0_hz")
     detector_cycles = window(logged_once(log, "level_cycles"))
-    tap_amplitude, tap_reading, vref = [], [], []
-    for k in range(1, taps.size + 1):
-        data = read(folder / "detector" / f"detector_{k}.txt", ["vtap", "reading", "vref"])
-        tap_amplitude.append(amplitude(data, "vtap", f0_detector, detector_cycles))
-        tap_reading.append(compression.average(data["time"], data["reading"], f0_detector, detector_cycles))
-        vref.append(compression.average(data["time"], data["vref"], f0_detector, detector_cycles))
+    _, taps = levels(folder, "detector", ["vtap", "reading", "vref"], "tap_v")
+
+    def mean(data, vector):
+        return compression.average(data["time"], data[vector], f0_detector, detector_cycles)
+
+    tap_amplitude = np.array([amplitude(data, "vtap", f0_detector, detector_cycles) for data in taps])
+    tap_reading = np.array([mean(data, "reading") for data in taps])
+    vref = float(np.mean([mean(data, "vref") for data in taps]))
     noise = logged_once(folder / "noise" / "noise.log", "noise_v")
     if noise <= 0:
         raise BenchError(f"the detector's .noise reads {noise} V")
@@ -174,36 +173,33 @@ def characterise(folder, first, second):
     driver = Driver(stage1, stage2)
     _, pout_1db = driver.op1db()
 
-    # the line covers the output range that the detector row judges
-    lowest = match * math.sqrt(2 * REFERENCE_OHM * 1e-3 * 10 ** ((LOW_END_DBM - LINE_MARGIN_DB) / 10))
-    highest = match * math.sqrt(2 * REFERENCE_OHM * 1e-3 * 10 ** ((pout_1db + LINE_MARGIN_DB) / 10))
-    tap_amplitude = np.array(tap_amplitude)
+    # the fit covers the output range that the detector row judges
+    lowest, highest = match * dbm_to_wave([LOW_END_DBM - LINE_MARGIN_DB, pout_1db + LINE_MARGIN_DB])
     inside = (tap_amplitude >= lowest) & (tap_amplitude <= highest)
     if np.count_nonzero(inside) < 3:
         raise BenchError(f"{np.count_nonzero(inside)} detector levels lie between {lowest:.3f} and {highest:.3f} V")
     vt = thermal_voltage(temperature())
-    slope, offset = fit_slope(tap_amplitude[inside], np.array(tap_reading)[inside], vt, float(np.mean(vref)))
-    detector = Detector(slope, offset, match, noise, vt, float(np.mean(vref)))
+    slope, offset = fit_slope(tap_amplitude[inside], tap_reading[inside], vt, vref)
+    detector = Detector(slope, offset, match, noise, vt, vref)
 
     fits = {"stage1_fit_db": residual1, "stage2_fit_db": residual2}
     return driver, detector, fits
 
 
 def transistors(folder):
-    pavs, waves, cycles = [], [], []
+    pavs, waves, timing = [], [], set()
     for name in DRIVER_RUNS:
         log = folder / name / f"{name}.log"
-        f0 = logged_once(log, "f0_hz")
-        cycles.append(window(logged_once(log, "level_cycles")))
+        timing.add((logged_once(log, "f0_hz"), window(logged_once(log, "level_cycles"))))
         drives, data = levels(folder, name, ["vout", "reading", "vref"])
         pavs += list(drives)
         waves += data
-    if len(set(cycles)) != 1:
-        raise BenchError("the two parts of the driver's sweep use different level lengths")
+    if len(timing) != 1:
+        raise BenchError("the two parts of the driver's sweep use different carriers or level lengths")
+    (f0, cycles), = timing
     pavs = np.array(pavs)
     if np.any(np.diff(pavs) <= 0):
         raise BenchError("the driver's levels do not rise from one part of the sweep to the next")
-    cycles = cycles[0]
     pout = np.array([amplitude_to_dbm(amplitude(data, "vout", f0, cycles)) for data in waves])
     reading = np.array([compression.average(data["time"], data["reading"], f0, cycles) for data in waves])
     vref = compression.average(waves[0]["time"], waves[0]["vref"], f0, cycles)

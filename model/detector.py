@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.driver import REFERENCE_OHM
+from model.driver import dbm_to_wave
 from model.follower import follower_shift, shape_reading
 
 
@@ -40,8 +40,7 @@ class Detector:
         return self.offset + np.reshape(shape, np.shape(shifts))
 
     def reading(self, pout_dbm):
-        amplitude = np.sqrt(2 * REFERENCE_OHM * 1e-3 * 10 ** (np.asarray(pout_dbm, dtype=float) / 10))
-        return self.from_collector(self.match * amplitude)
+        return self.from_collector(self.match * dbm_to_wave(pout_dbm))
 
     def floor_db(self, pout_dbm):
         """The floor as a power error at one output level: 20 log(1 + floor / (R - offset))."""

@@ -11,8 +11,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import compression  # noqa: E402
-from measure.compress_bench import VECTORS, window  # noqa: E402
-from measure.wrdata import logged, logged_once, read  # noqa: E402
+from measure.compress_bench import measure_level, window  # noqa: E402
+from measure.wrdata import logged, logged_once  # noqa: E402
 from model.detector import Detector  # noqa: E402
 from model.driver import Driver, dbm_to_wave  # noqa: E402
 from model.rapp import Stage  # noqa: E402
@@ -56,9 +56,8 @@ def steady_levels(folder, corner):
         path = log.parent / f"compress{k}.txt"
         if not path.is_file():
             break
-        data = read(path, VECTORS)
-        vout = compression.fundamental(data["time"], data["vout"], f0, cycles)
-        levels.append((level, float(compression.dbm(compression.load_power(vout, rload)))))
+        pout_w = measure_level(path, f0, rload, cycles)["pout_w"]
+        levels.append((level, float(compression.dbm(pout_w))))
     if len(levels) < 2:
         raise RecordError(f"{log.parent}: fewer than two finished long levels")
     return levels
