@@ -82,7 +82,7 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
      - high
      - Unit sigma measured against density at fast_cold first (doc/failures.md). The ballast cannot grow, because beta runs from about 200 at slow_hot to about 2200 at fast_cold. Each unit is now several Nx=1 instances sharing one ballast and capacitor (three in stage 1, two in stage 2), with two and four sense units, and the sense gates are sized for under 0.1 V at slow_hot.
      - Row sense_error (10 draws at four corners); ``make review`` (100 draws at tt and at fast_cold).
-     - Missed at fast_cold on both cores. On the present circuits the schematic core reads 6.59% at fast_cold (sample 4 of the row's 10 draws, ``make schematic``) and 4.07% at tt, and 100 draws give sigmas of 2.06% and 1.85% at fast_cold (1.41% and 1.18% at tt), so the 1.5% aim is missed. The extraction, which merges each unit's instances into one device, reads 5.84% at fast_cold in the sign-off run. The row is listed in signoff/pending with its best figure.
+     - Missed at fast_cold on both cores. On the present circuits the schematic core reads 6.59% at fast_cold (sample 4 of the row's 10 draws, ``make schematic``) and 4.07% at tt, and 100 draws give sigmas of 2.09% and 2.02% at fast_cold (1.42% and 1.27% at tt), with 4 of the 100 over 5% at fast_cold, so the 1.5% aim is missed. The extraction, which merges each unit's instances into one device, reads 5.84% at fast_cold in the sign-off run. The row is listed in signoff/pending with its best figure.
    * - V2
      - Compression at slow_hot with levels of 700 cycles: the output falls back as the ballasts pull the bias down, so the 40-cycle row overstates OP1dB.
      - high
