@@ -237,3 +237,109 @@ After the core was drawn at its final unit counts, the chosen bias was read and 
      - None needed.
      - Checked.
 
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed by a CI run on a clean clone, by reading the cells, the extracted netlist and the pending list, and by runs that CI does not make (held-out sense draws and long compression levels). The findings, with what the next cut showed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Result
+   * - D1
+     - Levels of 700 cycles at slow_hot: steady OP1dB 4.79 dBm on the schematic core and 3.96 dBm on the drawn core, against 7.72 dBm from the first 40 cycles; with every ballast cut to a hundredth, 9.46 dBm.
+     - high
+     - A common-mode feed for the ballasts was tried in five forms (design failures, "A common-mode feed for stage 2's ballasts"); none was kept. The compress bench now settles each level before it measures, so the row reads the steady figure.
+     - Row op1db from settled levels; make steady.
+     - The settled bench reads 4.84 dBm at slow_hot on the schematic core of the previous cut, against 4.79 dBm from 700 cycles. The best common-mode feed built in transistors gained 0.3 dB; a behavioural one with a gain of 20 on both stages gained about 2.5 dB. op1db and the steady figure stay in signoff/pending.
+   * - D2
+     - 30 held-out draws at fast_cold on the drawn core: 8.99% worst.
+     - high
+     - Single Nx=1 instances with a ballast each, more sense instances (9 of 27 in stage 1, 16 of 48 in stage 2), and the stage-2 dumps sized to carry them, so that the Nx on the output collector does not grow (32 against 34).
+     - Row sense_error; 100 draws at tt and fast_cold (make review).
+     - 30 draws at fast_cold on the schematic core: sigmas of 1.84% (stage 1) and 1.50% (stage 2), worst 3.62%. Stage 1 stays above the 1.5% aim and is listed.
+   * - D3
+     - The extraction merges a unit's instances into one device with one area draw.
+     - medium
+     - Every instance has its own ballast and base node, so the extraction keeps it apart.
+     - LVS of the drawn core; sense draws on both netlists.
+     - LVS matches the drawn core instance for instance.
+   * - D4
+     - make screen misses five of eleven die defects.
+     - medium
+     - None in this cut; the defect patches were remade for the new cells.
+     - make screen.
+     - Not rerun; listed in signoff/pending.
+   * - D5
+     - detector_error 1.63 dB at fast_hot_low.
+     - medium
+     - None in this cut.
+     - make crossings.
+     - Not rerun; listed in signoff/pending.
+   * - D6
+     - Stage 2's 320 um row fed at its centre: each half of the bus about 75 pH, and every unit in parallel on the extraction.
+     - medium
+     - Four clusters of 12 instances in a 2 by 2 block, each with its own common-base device and bypass at the block's inner corners, its base, X, collector and common-base base as core ports, joined in the driver through star arms of 20, 10 and 5 pH.
+     - Every S-parameter and compression row with the star in the netlist; the drawn distances against the arms.
+     - Drawn distances from the block's centre of 19.6 um (bases), 7.5 um (collectors) and 3.5 um (common-base bases), within the arms.
+
+Review of the stage-bias plan
+-----------------------------
+
+A reviewer who had no part in the plan read it with the cells and worked cases by hand. The findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Result
+   * - S1
+     - The mirror's loop holds the reference's current, so a reference on the compensated buses cancels the lift.
+     - high
+     - The reference on an uncompensated copy of the bus (attempts 3 and 5).
+     - A settled level at slow_hot; row bias_loop_pm.
+     - In attempt 5 VB0 moved 7 mV while VB2 rose 64 mV at -5 dBm of drive; the mirror's margin fell to 29 degrees at fast_cold with the copy's base resistor, one reason it was withdrawn. The committed mirror stays.
+   * - S2
+     - A phase margin cannot show a positive-feedback loop stable; with the bus capacitance inside the sensed current the loop passes one.
+     - high
+     - Judged by peak loop gain and a kick. The bus capacitance could not be kept outside the sensed current, because it is the ballasts' own.
+     - The loop bench prints each loop's peak gain; a loop that never reaches one is judged by its peak alone.
+     - Attempt 1 oscillated as the finding predicts; attempt 2's roll-off made the common mode settle in about 10 ns. No positive-feedback loop was kept.
+   * - S3
+     - Settled levels cost CPU time, and a short gate misses a slow tail.
+     - high
+     - Settling count from the measured time constant, the bench's own drift gate, make steady with windows 2.08 ns apart, settled levels in the model bench only within 6 dB of its 1 dB point.
+     - Row op1db; make steady; CI's wall time.
+     - Time constants of 94 (slow_hot), 158 (tt) and 267 (fast_cold) cycles on the previous cut; the CI settling count covers slow_hot, where the row is decided, and the bench withholds its figure where it does not.
+   * - S4
+     - Typical power at OP1dB rises over 110 mW once the mean current rises with drive.
+     - high
+     - No bias that raises the mean current was kept, so the rest currents were not lowered.
+     - Row dc_power from the settled bench.
+     - See the sign-off run.
+   * - S5
+     - Odd modes between identical stage-2 clusters see no damping.
+     - high
+     - Rings of resistors between neighbouring clusters: 100 ohm between bases, 100 ohm between collectors and 10 ohm between common-base bases.
+     - Rows k_odd, b1_odd and kick_decay (benches sp_odd and kick).
+     - k of the odd two-ports at least 37.8 at four corners on the schematic; without the rings k reads -1.38 at 96.3 GHz and the kick's odd part falls only 14.6 dB.
+   * - S6
+     - A compensation of 0.7 gains only about 1.6 dB.
+     - low
+     - Measured instead: a behavioural common mode of 0.15 R_u/N gained about 1 dB (stage 2) to 1.5 dB (both stages) at slow_hot.
+     - Attempt 4 in the design failures.
+     - The estimate of 6.7 to 8 dBm for 0.8 to 0.85 was not reached; the stage compresses within about 1.3 VT of base swing while its mean current is held.
+
+No bias was kept for layout, so the review of a chosen bias before layout was not run.

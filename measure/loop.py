@@ -43,6 +43,19 @@ def loop_gain(vx_volt, ivi_volt, vx_curr, ivi_curr):
     return gain
 
 
+def judge(freq, gain):
+    """Phase margin and crossover of a loop, or None for both where its gain never reaches one.
+
+    A loop whose gain stays under one at every frequency cannot ring, so it is judged by its
+    peak gain alone.
+    """
+    peak = float(np.max(np.abs(np.asarray(gain, dtype=complex))))
+    if np.all(np.isfinite(gain)) and peak < 1:
+        return None, None, peak
+    margin, crossing = phase_margin(freq, gain)
+    return margin, crossing, peak
+
+
 def phase_margin(freq, gain):
     """Least phase margin in degrees over every unity crossing, with its frequency."""
     freq = np.asarray(freq, dtype=float)
@@ -170,7 +183,7 @@ def bench_deck(header, cells, loops):
         "rc4 vcc c4 1",
         "rb1 b1 0 50",
         "rb3 b3 0 50",
-        "xcore b1 c2 b3 c4 cas1 cas2 cas1 cas2 0 0 s1 s2 d1 d2 iref vcc 0 pa_core",
+        "xcore b1 c2 cas1 b3 b3 b3 b3 x2_1 x2_2 x2_3 x2_4 c4 c4 c4 c4 cas2 cas2 cas2 cas2 cas1 cas2 0 0 s1 s2 d1 d2 iref vcc 0 pa_core",
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
@@ -241,14 +254,20 @@ def run():
         # the plus side sits one source value above the cut, which is always a local node
         gain = loop_gain(cut_v + 1, ivi_v, vx_i, ivi_i)
         try:
-            margin, crossing = phase_margin(freq_v, gain)
+            margin, crossing, peak = judge(freq_v, gain)
         except LoopError as error:
             raise LoopError(f"loop {name}: {error}") from None
+        print(f"peak_gain_{name} = {peak:.4g}")
+        if margin is None:
+            summary.append(f"{name} - - {20 * math.log10(abs(gain[0])):.2f}")
+            continue
         margins[name] = margin
         summary.append(f"{name} {margin:.2f} {crossing:.4g} {20 * math.log10(abs(gain[0])):.2f}")
         print(f"pm_{name}_deg = {margin:.2f}")
 
     (folder / "loop_summary.txt").write_text("\n".join(summary) + "\n")
+    if not margins:
+        raise LoopError("no loop reaches a gain of one, so there is no margin to print")
     print(f"pm_deg = {min(margins.values()):.2f}")
 
 

@@ -23,6 +23,12 @@ DECKS = ROOT / "benches" / "model"
 # the whole driver's sweep is split in two so that its slow levels near compression run beside the rest
 RUNS = ("driver_high", "driver_low", "stage2", "stage1", "detector", "noise")
 DRIVER_RUNS = ("driver_low", "driver_high")
+# sweeps whose levels near compression settle at their drive first, and the drive that each logs
+SWEEPS = {"driver_low": "pavs_dbm", "driver_high": "pavs_dbm", "stage1": "pavs_dbm", "stage2": "emf_v"}
+# levels from this far under a short sweep's own input 1 dB point settle, and the rest stay short
+NEAR_DB = 6.0
+COMPRESS_DECK = ROOT / "benches" / "compress.sp"
+LEVEL_PARAMETERS = re.compile(r"(?m)^\.param window=(\S+) settle=\S+ settle_from=\S+$")
 CARRIER_HZ = 77e9
 # series capacitor that keeps the bench's port networks off the split's DC
 BLOCK_F = 100e-12
@@ -43,13 +49,42 @@ def upper_levels():
     return text + "\n" + "\n".join(kept) + "\n"
 
 
-def start(folder, name, shared):
+def settle_count():
+    """The compress bench's settling count, or the one that signoff sim --at settle=N gives."""
+    value = os.environ.get("SIGNOFF_SETTLE")
+    if value is None:
+        found = re.findall(r"(?im)^\.param\b.*\bsettle=(\S+)", COMPRESS_DECK.read_text())
+        if len(found) != 1:
+            raise BenchError(f"{COMPRESS_DECK} sets settle {len(found)} times, expected once")
+        value = found[0]
+    try:
+        count = float(value)
+    except ValueError:
+        raise BenchError(f"a settling count of '{value}' is no number") from None
+    if count < 0 or int(count) != count:
+        raise BenchError(f"a settling count of {value} is no whole number of cycles")
+    return int(count)
+
+
+def deck_text(name, settling=None):
+    """A deck's text, with its settling count and the lowest drive that settles where they are given."""
+    text = (DECKS / f"{name}.sp").read_text()
+    if settling is None:
+        return text
+    found = LEVEL_PARAMETERS.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{name}.sp holds {len(found)} lines of level parameters, expected one")
+    settle, lowest = settling
+    return LEVEL_PARAMETERS.sub(f".param window={found[0]} settle={settle} settle_from={lowest:.6g}", text)
+
+
+def start(folder, name, shared, settling=None):
     """Start one deck in a folder of its own, beside copies of the files that it includes."""
     work = folder / name
     if work.exists():
         shutil.rmtree(work)
-    work.mkdir()
-    shutil.copy(DECKS / f"{name}.sp", work / f"{name}.sp")
+    work.mkdir(parents=True)
+    (work / f"{name}.sp").write_text(deck_text(name, settling))
     for path in shared:
         shutil.copy(path, work / path.name)
     log = open(work / f"{name}.log", "w")
@@ -70,11 +105,19 @@ def finish(folder, run):
             raise BenchError(f"{name}.sp: {line.strip()}")
 
 
-def simulate(folder, names, shared):
-    # the decks share no results, so each runs on its own thread at once
-    runs = [start(folder, name, shared) for name in names]
-    problems = []
-    for run in runs:
+def simulate(folder, names, shared, settling=None):
+    # the decks share no results, so they run side by side, at most SIGNOFF_JOBS at once where that is set
+    settling = settling or {}
+    try:
+        limit = int(float(os.environ.get("SIGNOFF_JOBS") or len(names)))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_JOBS of '{os.environ['SIGNOFF_JOBS']}' is no number") from None
+    waiting, running, problems = list(names), [], []
+    while waiting or running:
+        while waiting and len(running) < max(1, limit):
+            name = waiting.pop(0)
+            running.append(start(folder, name, shared, settling.get(name)))
+        run = running.pop(0)
         try:
             finish(folder, run)
         except (BenchError, subprocess.TimeoutExpired) as error:
@@ -94,6 +137,34 @@ def levels(folder, name, vectors, drive="pavs_dbm"):
     if (folder / name / f"{name}_{pavs.size + 1}.txt").exists():
         raise BenchError(f"{name}: more level files than logged levels")
     return pavs, waves
+
+
+def settled_levels(folder, name, vectors, drive):
+    """Levels of a sweep whose records are each as long as the level that its log gives, and their window."""
+    log = folder / name / f"{name}.log"
+    f0 = logged_once(log, "f0_hz")
+    cycles = logged_once(log, "window_cycles")
+    if cycles < 4 or int(cycles) != cycles:
+        raise BenchError(f"{log}: a window of {cycles} cycles")
+    drives, waves = levels(folder, name, vectors, drive)
+    lengths = logged(log, "level_cycles")
+    if len(lengths) != drives.size:
+        raise BenchError(f"{log}: {len(lengths)} level lengths logged for {drives.size} levels")
+    for k, (length, data) in enumerate(zip(lengths, waves), start=1):
+        if length < cycles or abs(data["time"][-1] * f0 - length) > 1e-3:
+            raise BenchError(f"{name}_{k}.txt holds {data['time'][-1] * f0:.2f} cycles, its level {length:g}")
+    return drives, waves, f0, int(cycles)
+
+
+def settle_from(inputs_db, outputs_db):
+    """Lowest input that settles, NEAR_DB under the sweep's input 1 dB point, or under its top level."""
+    inputs_db = np.asarray(inputs_db, dtype=float)
+    gain = np.asarray(outputs_db, dtype=float) - inputs_db
+    point = inputs_db[-1]
+    if gain[0] - gain.min() >= 1.0:
+        _, _, index, fraction = compression.op1db(inputs_db, outputs_db)
+        point = inputs_db[index - 1] + fraction * (inputs_db[index] - inputs_db[index - 1])
+    return float(point - NEAR_DB)
 
 
 def amplitude(data, vector, f0, cycles):
@@ -130,10 +201,7 @@ def port_network(name, impedance):
 
 
 def stage_sweep(folder, name, output, drive):
-    log = folder / name / f"{name}.log"
-    f0 = logged_once(log, "f0_hz")
-    cycles = window(logged_once(log, "level_cycles"))
-    drives, waves = levels(folder, name, [output], drive)
+    drives, waves, f0, cycles = settled_levels(folder, name, [output], drive)
     outputs = np.array([amplitude(data, output, f0, cycles) for data in waves])
     wave = dbm_to_wave(drives) if drive == "pavs_dbm" else drives
     return drives, wave, outputs, waves, f0, cycles
@@ -189,13 +257,12 @@ def characterise(folder, first, second):
 def transistors(folder):
     pavs, waves, timing = [], [], set()
     for name in DRIVER_RUNS:
-        log = folder / name / f"{name}.log"
-        timing.add((logged_once(log, "f0_hz"), window(logged_once(log, "level_cycles"))))
-        drives, data = levels(folder, name, ["vout", "reading", "vref"])
+        drives, data, f0, cycles = settled_levels(folder, name, ["vout", "reading", "vref"], "pavs_dbm")
+        timing.add((f0, cycles))
         pavs += list(drives)
         waves += data
     if len(timing) != 1:
-        raise BenchError("the two parts of the driver's sweep use different carriers or level lengths")
+        raise BenchError("the two parts of the driver's sweep use different carriers or windows")
     (f0, cycles), = timing
     pavs = np.array(pavs)
     if np.any(np.diff(pavs) <= 0):
@@ -224,6 +291,18 @@ def detector_difference(detector, pout, reading, top_dbm, vref):
     return float(np.max(np.abs(predicted - measured))), float(np.max(np.abs(read_model - read_transistors)))
 
 
+def short_sweeps(folder, shared):
+    """Lowest settled drive of each sweep (dBm, or V for stage 2's emf), from its levels run short."""
+    simulate(folder, list(SWEEPS), shared)
+    pavs, pout, _, _ = transistors(folder)
+    driver = settle_from(pavs, pout)
+    drives, _, outputs, _, _, _ = stage_sweep(folder, "stage1", "vout", "pavs_dbm")
+    first = settle_from(drives, 20 * np.log10(outputs))
+    drives, _, outputs, _, _, _ = stage_sweep(folder, "stage2", "vout", "emf_v")
+    second = 10 ** (settle_from(20 * np.log10(drives), 20 * np.log10(outputs)) / 20)
+    return {"driver_low": driver, "driver_high": driver, "stage1": first, "stage2": second}
+
+
 def run():
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
@@ -235,7 +314,11 @@ def run():
     first, second = split_impedances(folder / "ports" / "ports.log")
     shared.append(folder / "model_ports.spice")
     shared[2].write_text(port_network("second_input", second) + port_network("first_output", first))
-    simulate(folder, RUNS, shared)
+
+    # a short sweep of every level finds where each sweep compresses, then the levels near it settle
+    settle = settle_count()
+    lowest = short_sweeps(folder / "short", shared)
+    simulate(folder, RUNS, shared, {name: (settle, lowest[name]) for name in SWEEPS})
 
     driver, detector, fits = characterise(folder, first, second)
     pavs, pout, reading, vref = transistors(folder)
@@ -247,6 +330,10 @@ def run():
 
     figures = {
         "op1db_error_db": abs(model_1db - top),
+        "settle_cycles": settle,
+        "settle_from_driver_dbm": lowest["driver_low"],
+        "settle_from_stage1_dbm": lowest["stage1"],
+        "settle_from_stage2_v": lowest["stage2"],
         "op1db_model_dbm": model_1db,
         "op1db_transistors_dbm": top,
         "gain_model_db": driver.small_signal_gain_db(),

@@ -81,18 +81,28 @@ def read_compress(folder):
     log = folder / "run.log"
     f0 = logged_once(log, "f0_hz")
     rload = logged_once(log, "rload_ohm")
-    level_cycles = logged_once(log, "level_cycles")
-    cycles = compress_bench.window(level_cycles)
+    counts = {}
+    for name in ("settle", "window", "tail"):
+        value = logged_once(log, f"{name}_cycles")
+        if value < 0 or int(value) != value:
+            raise RunError(f"{log}: {name}_cycles = {value:g} is no whole number of cycles")
+        counts[name] = int(value)
     pavs_dbm = np.array(logged(log, "pavs_dbm"))
     if pavs_dbm.size < 2:
         raise RunError(f"{log}: {pavs_dbm.size} drive level(s) logged, need at least two")
 
-    levels = [compress_bench.measure_level(folder / f"compress{k}.txt", f0, rload, cycles)
+    # the settled window of each level, not the late one of a run with a tail
+    levels = [compress_bench.settle_level(folder / f"compress{k}.txt", f0, rload, counts["settle"], counts["window"],
+                                          counts["tail"])
               for k in range(1, pavs_dbm.size + 1)]
     pout_dbm = compression.dbm([level["pout_w"] for level in levels])
     op1db_dbm, gain_ss_db, index, fraction = compression.op1db(pavs_dbm, pout_dbm)
+    reasons, _ = compress_bench.unsettled(pavs_dbm, levels, index, counts["settle"])
+    if reasons:
+        raise RunError(f"{folder}: levels not settled, " + "; ".join(reasons))
     return {
-        "level_cycles": int(level_cycles),
+        "settle_cycles": counts["settle"],
+        "window_cycles": counts["window"],
         "pavs_dbm": pavs_dbm,
         "pout_dbm": pout_dbm,
         "op1db_dbm": op1db_dbm,
@@ -102,7 +112,8 @@ def read_compress(folder):
 
 
 def draw_compression(runs, note, path):
-    cycles = next(iter(runs.values()))["level_cycles"]
+    first = next(iter(runs.values()))
+    settle, window = first["settle_cycles"], first["window_cycles"]
 
     figure, (power, gain) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for corner, run in runs.items():
@@ -120,9 +131,10 @@ def draw_compression(runs, note, path):
     gain.set_ylabel("transducer gain (dB)")
     for axes in (power, gain):
         axes.grid(True, alpha=0.3)
-    figure.suptitle(f"Compression at 77 GHz, drive levels of {cycles} carrier cycles", fontsize=10)
+    figure.suptitle("Compression at 77 GHz, each level settled at its drive", fontsize=10)
     footnote(figure, [
-        f"Each level lasts {cycles} cycles from the quiescent point, so the curves and OP1dB (diamonds) overstate steady drive.",
+        f"Each level runs at its drive for {settle} carrier cycles before a window of {window} cycles is measured, "
+        "and the curves and OP1dB (diamonds) are read from that window.",
         f"Corners {', '.join(runs)}, nominal. {note}.",
     ])
     save(figure, path)
@@ -267,9 +279,9 @@ def read_runs(runs, corners=CORNERS):
                 raise RunError(f"{top}: netlists {found} differ from the other runs' {kinds}")
             kinds = found
 
-    cycles = {run["level_cycles"] for run in data["compress"].values()}
-    if len(cycles) != 1:
-        raise RunError(f"compress runs have levels of {sorted(cycles)} cycles, not one length")
+    timing = {(run["settle_cycles"], run["window_cycles"]) for run in data["compress"].values()}
+    if len(timing) != 1:
+        raise RunError(f"compress runs differ in their settle and window cycles {sorted(timing)}")
     return data, law, netlist_note(kinds)
 
 

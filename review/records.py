@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import compression  # noqa: E402
-from measure.compress_bench import measure_level, window  # noqa: E402
+from measure.compress_bench import settle_level  # noqa: E402
 from measure.wrdata import logged, logged_once  # noqa: E402
 from model.detector import Detector  # noqa: E402
 from model.driver import Driver, dbm_to_wave  # noqa: E402
@@ -42,24 +42,26 @@ def load_fit(folder, process, temp):
 
 
 def steady_levels(folder, corner):
-    """Output power of each long level that the steady runs finished."""
+    """Output power of each level in the late window of make steady's run, read as the compress post script reads it."""
     runs = sorted(pathlib.Path(folder).glob(f"long/{corner}/spec/compress/*/run.log"))
     if len(runs) != 1:
         raise RecordError(f"{folder}/long/{corner}: {len(runs)} compress runs, expected one")
     log = runs[0]
     f0 = logged_once(log, "f0_hz")
     rload = logged_once(log, "rload_ohm")
-    cycles = window(logged_once(log, "level_cycles"))
+    settle, window, tail = (int(logged_once(log, f"{name}_cycles")) for name in ("settle", "window", "tail"))
+    if tail < window:
+        raise RecordError(f"{log}: a tail of {tail} cycles holds no late window of {window}")
     pavs = logged(log, "pavs_dbm")
     levels = []
     for k, level in enumerate(pavs, start=1):
         path = log.parent / f"compress{k}.txt"
         if not path.is_file():
             break
-        pout_w = measure_level(path, f0, rload, cycles)["pout_w"]
+        pout_w = settle_level(path, f0, rload, settle, window, tail)["late"]["pout_w"]
         levels.append((level, float(compression.dbm(pout_w))))
     if len(levels) < 2:
-        raise RecordError(f"{log.parent}: fewer than two finished long levels")
+        raise RecordError(f"{log.parent}: fewer than two finished levels")
     return levels
 
 
@@ -146,19 +148,21 @@ def records_text(folder, steady_folder):
             "at that corner, on the extracted core.", "", *parameter_table(records), "",
             "### Output power against input power", "",
             "The model's AM-AM curve from -30 dBm to saturation at each corner.", "", *amam, "",
-            "Checked against the transistors' long levels (700 cycles each, from `make steady`) at every level "
-            f"that finished. The largest difference is "
+            "Checked against the transistors' steady levels at every level that finished, each read in the late "
+            "window of `make steady`, which starts at least 2 ns after the compress bench's settled window ends. "
+            "The largest difference is "
             + ", ".join(f"{worst:.2f} dB at {corner}" for corner, worst in steady_worst.items()) + ". "
-            "The model's single-stage runs use 40-cycle levels, as the compress bench does, so the model carries "
-            "the same overstatement of steady drive as the op1db row (see Steady drive).", "",
+            "The model's single-stage runs settle their levels near compression for as many cycles as the compress "
+            "bench does before their window is read.", "",
             *checks, "",
             "### OP1dB against temperature", "",
-            "The model at six temperatures for each process corner, beside the transistors' 40-cycle OP1dB "
-            f"that the same bench run simulated. The largest difference is {temperature_worst:.2f} dB.", "",
+            "The model at six temperatures for each process corner, beside the transistors' OP1dB from the same "
+            "bench run's whole-driver sweep, whose levels near compression settle first. "
+            f"The largest difference is {temperature_worst:.2f} dB.", "",
             *temperatures, "",
             "### Detector reading against output power", "",
             "The model's reading R = V(DET) - V(REF) from -5 dBm to OP1dB, beside the transistors' reading in "
-            "the same bench run (40-cycle levels), read between its levels as a straight line in amplitude. "
+            "the same whole-driver sweep, read between its levels as a straight line in amplitude. "
             f"The largest difference is {1e3 * detector_worst:.1f} mV.", "",
             *detector, "", END]
     return "\n".join(text) + "\n"

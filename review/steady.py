@@ -1,13 +1,16 @@
 import argparse
+import math
 import pathlib
 import sys
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
-FIGURES = ("op1db_dbm", "psat_dbm", "pdc_mw")
-SETTLED_DB = 0.02
+NEEDED = ("steady_op1db_dbm", "steady_psat_dbm", "steady_pdc_mw", "steady_gap_ns", "psat_dbm", "pdc_mw",
+          "bias_tau_ns", "drift_stage1_pct", "drift_stage2_pct", "drift_db")
+AGREE_DB = 0.3
+GAP_NS = 2.0
 
 
-def read_figures(run, long=False):
+def read_figures(run):
     """Figures that the compress post script printed for one run folder of signoff sim."""
     logs = sorted(pathlib.Path(run).glob("spec/compress/*/post.log"))
     if len(logs) != 1:
@@ -21,41 +24,53 @@ def read_figures(run, long=False):
             figures[name.strip()] = float(value)
         except ValueError:
             raise ValueError(f"{logs[0]}:{number}: unreadable value") from None
-    missing = [name for name in FIGURES + (("drift_db",) if long else ()) if name not in figures]
+    missing = [name for name in NEEDED if name not in figures]
     if missing:
         raise ValueError(f"{logs[0]}: no {', '.join(missing)}")
     return figures
 
 
 def table(folder, corners=CORNERS):
-    lines = ["| corner | OP1dB, 40 cycles | OP1dB, steady | difference | Psat, steady | DC power, 40 cycles | DC power, steady | last drift |",
-             "|---|---|---|---|---|---|---|---|"]
-    unsettled = []
+    """One row a corner from its long run, and the reasons that make steady fails."""
+    lines = ["| corner | OP1dB, settled | OP1dB, steady | difference | Psat, settled | Psat, steady | "
+             "DC power, settled | DC power, steady | bias time constant | largest drift of a stage current | "
+             "largest drift of the output |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    failures = []
     for corner in corners:
-        short = read_figures(pathlib.Path(folder) / "short" / corner)
-        long = read_figures(pathlib.Path(folder) / "long" / corner, long=True)
-        if long["drift_db"] > SETTLED_DB:
-            unsettled.append(f"{corner} drifts {long['drift_db']:.3f} dB over its last 100 cycles")
-        lines.append(f"| {corner} | {short['op1db_dbm']:.2f} dBm | {long['op1db_dbm']:.2f} dBm | "
-                     f"{short['op1db_dbm'] - long['op1db_dbm']:.2f} dB | {long['psat_dbm']:.2f} dBm | "
-                     f"{short['pdc_mw']:.1f} mW | {long['pdc_mw']:.1f} mW | {long['drift_db']:.3f} dB |")
-    return lines, unsettled
+        figures = read_figures(pathlib.Path(folder) / "long" / corner)
+        steady = figures["steady_op1db_dbm"]
+        settled = figures.get("op1db_dbm", math.nan)
+        difference = settled - steady
+        if math.isnan(settled):
+            failures.append(f"{corner}: the settled levels gave no OP1dB (see the post script's log)")
+        elif abs(difference) > AGREE_DB:
+            failures.append(f"{corner}: the settled OP1dB is {difference:+.2f} dB from the steady one")
+        if figures["steady_gap_ns"] < GAP_NS:
+            failures.append(f"{corner}: the two windows are {figures['steady_gap_ns']:.2f} ns apart, under {GAP_NS:g} ns")
+        drift_pct = max(figures["drift_stage1_pct"], figures["drift_stage2_pct"])
+        shown = "none" if math.isnan(settled) else f"{settled:.2f} dBm"
+        difference_text = "" if math.isnan(settled) else f"{difference:.2f} dB"
+        lines.append(f"| {corner} | {shown} | {steady:.2f} dBm | {difference_text} | {figures['psat_dbm']:.2f} dBm | "
+                     f"{figures['steady_psat_dbm']:.2f} dBm | {figures['pdc_mw']:.1f} mW | {figures['steady_pdc_mw']:.1f} mW | "
+                     f"{figures['bias_tau_ns']:.2f} ns | {drift_pct:.2f}% | {figures['drift_db']:.3f} dB |")
+    return lines, failures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="steady-state compression beside the 40-cycle sweep")
+    parser = argparse.ArgumentParser(description="settled compression levels against the same levels 2 ns later")
     parser.add_argument("folder")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     arguments = parser.parse_args()
     try:
-        lines, unsettled = table(arguments.folder, arguments.corners)
+        lines, failures = table(arguments.folder, arguments.corners)
     except (ValueError, OSError) as error:
         print(f"steady: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    for line in unsettled:
-        print(f"steady: not settled: {line}", file=sys.stderr)
-    return 1 if unsettled else 0
+    for line in failures:
+        print(f"steady: {line}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -2,8 +2,11 @@ cisdrive77 model: whole driver at low drive, with its detector reading
 .include model_header.spice
 .include model_cells.spice
 
-.param cycles=40
-.csparam cycles={cycles}
+* the model bench sets settle from the compress bench, and settle_from from a short sweep of its own
+.param window=40 settle=0 settle_from=100
+.csparam window={window}
+.csparam settle={settle}
+.csparam settle_from={settle_from}
 
 vcc vcc 0 {vdd}
 iref 0 iref 1m
@@ -26,13 +29,19 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 echo "f0_hz = 77e9"
-echo "level_cycles = $&cycles"
-let tstop = cycles/77e9
+echo "window_cycles = $&window"
 let level = 1
 foreach pavs -40 -34 -30 -26 -22 -18 -14
   let amp = sqrt(8*50*1e-3*10^($pavs/10))
   alter @vsrc[sin] = [ 0 $&amp 77e9 ]
+  let drive = $pavs
+  let cycles = window
+  if drive >= settle_from
+    let cycles = window + settle
+  end
+  let tstop = cycles/77e9
   tran 0.2p $&tstop
+  echo "level_cycles = $&cycles"
   echo "pavs_dbm = $pavs"
   let vout = v(rfout)
   let reading = v(xdut.xdrv.det) - v(xdut.xdrv.ref)

@@ -3,8 +3,11 @@ cisdrive77 model: first stage alone, from 50 ohm at RFIN to the split, loaded th
 .include model_cells.spice
 .include model_ports.spice
 
-.param cycles=40
-.csparam cycles={cycles}
+* the model bench sets settle from the compress bench, and settle_from from a short sweep of its own
+.param window=40 settle=0 settle_from=100
+.csparam window={window}
+.csparam settle={settle}
+.csparam settle_from={settle_from}
 
 vcc vcc 0 {vdd}
 iref 0 iref 1m
@@ -29,13 +32,19 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 echo "f0_hz = 77e9"
-echo "level_cycles = $&cycles"
-let tstop = cycles/77e9
+echo "window_cycles = $&window"
 let level = 1
 foreach pavs -30 -16 -10 -6 -3 0 3 6
   let amp = sqrt(8*50*1e-3*10^($pavs/10))
   alter @vsrc[sin] = [ 0 $&amp 77e9 ]
+  let drive = $pavs
+  let cycles = window
+  if drive >= settle_from
+    let cycles = window + settle
+  end
+  let tstop = cycles/77e9
   tran 0.2p $&tstop
+  echo "level_cycles = $&cycles"
   echo "pavs_dbm = $pavs"
   let vout = v(t3)
   wrdata stage1_{$&level}.txt vout

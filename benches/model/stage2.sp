@@ -3,8 +3,11 @@ cisdrive77 model: second stage alone, driven at the split through stage 1's outp
 .include model_cells.spice
 .include model_ports.spice
 
-.param cycles=40
-.csparam cycles={cycles}
+* the model bench sets settle from the compress bench, and settle_from from a short sweep of its own
+.param window=40 settle=0 settle_from=100
+.csparam window={window}
+.csparam settle={settle}
+.csparam settle_from={settle_from}
 
 vcc vcc 0 {vdd}
 iref 0 iref 1m
@@ -30,13 +33,19 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 echo "f0_hz = 77e9"
-echo "level_cycles = $&cycles"
-let tstop = cycles/77e9
+echo "window_cycles = $&window"
 let level = 1
 * open-circuit amplitude of stage 1, 3 dB apart
 foreach emf 0.01 0.04 0.08 0.12 0.16 0.226 0.32 0.453
   alter @vsrc[sin] = [ 0 $emf 77e9 ]
+  let drive = $emf
+  let cycles = window
+  if drive >= settle_from
+    let cycles = window + settle
+  end
+  let tstop = cycles/77e9
   tran 0.2p $&tstop
+  echo "level_cycles = $&cycles"
   echo "emf_v = $emf"
   let vout = v(rfout)
   let vcollector = v(xdut.c4)

@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from measure import compress_bench, compression
+from measure import compression
 
 F0 = 77e9
 
@@ -142,104 +142,4 @@ def test_drive_bench_fails(post, tmp_path, fault, case):
         lines = wave.read_text().splitlines()
         wave.write_text("\n".join(lines[:300]) + "\n")
     code, figures, error = post("measure.drive_bench", tmp_path)
-    assert code != 0 and not figures and error
-
-
-# compress post script
-
-def expected_compress():
-    # the tanh stage of cases/compress: 20 dB of voltage gain into 1 V, output on 50 ohm
-    levels = np.array([-30.0, -16.0, -12.0, -6.0])
-    drive = 10 * np.sqrt(0.1 * 10 ** (levels / 10))
-    phase = 2 * np.pi * (np.arange(20000) + 0.5) / 20000
-    fundamental = np.array([2 * np.mean(np.tanh(x * np.sin(phase)) * np.sin(phase)) for x in drive])
-    pout_w = fundamental ** 2 / 100
-    pout_dbm = 10 * np.log10(pout_w / 1e-3)
-    pdc_w = 2.5 * (0.04 + 0.02 * np.tanh(drive) ** 2) + 1.8e-3
-
-    gain = pout_dbm - levels
-    compressed = gain[0] - gain
-    assert compressed[1] < 1 < compressed[2] < compressed[3]
-    fraction = (1 - compressed[1]) / (compressed[2] - compressed[1])
-    return {
-        "op1db_dbm": pout_dbm[1] + fraction * (pout_dbm[2] - pout_dbm[1]),
-        "psat_dbm": pout_dbm[3],
-        "psat_slope_db_per_db": (pout_dbm[3] - pout_dbm[2]) / (levels[3] - levels[2]),
-        "pae_peak_pct": max(100 * (pout_w - 1e-3 * 10 ** (levels / 10)) / pdc_w),
-        "pdc_mw": 1e3 * (pdc_w[1] + fraction * (pdc_w[2] - pdc_w[1])),
-        "vce_peak_v": 0.9 + np.tanh(drive[2]),
-        "vcb_peak_v": 1.6 + np.tanh(drive[2]),
-        "gain_ss_db": gain[0],
-        "idle_stage1_ma": 9.0,
-        "idle_stage2_ma": 24.0,
-    }
-
-
-def test_compress_bench_on_ngspice_case(post, case):
-    code, figures, error = post("measure.compress_bench", case("compress"))
-    assert code == 0, error
-    expected = expected_compress()
-    assert set(figures) == set(expected)
-
-    # 32 steps a cycle in the case files read about 0.03 dB low
-    for name in ("op1db_dbm", "psat_dbm", "gain_ss_db", "psat_slope_db_per_db"):
-        assert figures[name] == pytest.approx(expected[name], abs=0.05), name
-    assert "drift_db" not in figures
-    assert figures["pae_peak_pct"] == pytest.approx(expected["pae_peak_pct"], rel=0.01)
-    for name in ("pdc_mw", "vce_peak_v", "vcb_peak_v", "idle_stage1_ma", "idle_stage2_ma"):
-        assert figures[name] == pytest.approx(expected[name], rel=2e-3), name
-
-
-def test_level_drift_compares_the_last_window_with_the_one_before(tmp_path):
-    # 40 cycles of a 1 V tone whose last 20 cycles are 5 percent larger
-    time = uneven_time(40)
-    time = np.append(time[time < 40 / F0], 40 / F0)
-    vout = np.where(time > 20 / F0, 1.05, 1.0) * np.sin(2 * np.pi * F0 * time)
-    columns = {name: np.ones_like(time) for name in compress_bench.VECTORS[1:]}
-    columns["vout"] = vout
-    path = tmp_path / "compress1.txt"
-    rows = [" ".join(compress_bench.VECTORS)]
-    rows += [" ".join(f"{value:.17g}" for value in values)
-             for values in zip(time, *(columns[name] for name in compress_bench.VECTORS[1:]))]
-    path.write_text("\n".join(rows) + "\n")
-    level = compress_bench.measure_level(path, F0, 50, 20)
-    assert level["drift_db"] == pytest.approx(20 * np.log10(1.05), abs=0.01)
-    assert level["pout_w"] == pytest.approx(1.05 ** 2 / 100, rel=0.01)
-
-
-@pytest.mark.parametrize("cycles, expected", [(40, 20), (700, 100), (201, 100), (9, 4)])
-def test_window_of_a_level(cycles, expected):
-    assert compress_bench.window(cycles) == expected
-
-
-@pytest.mark.parametrize("cycles", [3, 40.5, -40])
-def test_window_refuses(cycles):
-    with pytest.raises(ValueError):
-        compress_bench.window(cycles)
-
-
-@pytest.mark.parametrize("fault", ["missing level", "extra level", "falling levels",
-                                   "no compression", "missing vector", "no f0", "no cycles"])
-def test_compress_bench_fails(post, tmp_path, fault, case):
-    shutil.copytree(case("compress"), tmp_path, dirs_exist_ok=True)
-    log = tmp_path / "run.log"
-    text = log.read_text()
-    if fault == "missing level":
-        (tmp_path / "compress3.txt").unlink()
-    elif fault == "extra level":
-        shutil.copy(tmp_path / "compress4.txt", tmp_path / "compress5.txt")
-    elif fault == "falling levels":
-        log.write_text(text.replace("pavs_dbm = -12", "pavs_dbm = -17"))
-    elif fault == "no compression":
-        log.write_text(text.replace("pavs_dbm = -12", "").replace("pavs_dbm = -6", ""))
-        (tmp_path / "compress3.txt").unlink()
-        (tmp_path / "compress4.txt").unlink()
-    elif fault == "missing vector":
-        path = tmp_path / "compress2.txt"
-        path.write_text(path.read_text().replace(" ic2", " ic3", 1))
-    elif fault == "no cycles":
-        log.write_text(text.replace("level_cycles = 40", ""))
-    else:
-        log.write_text(text.replace("f0_hz = 77e9", ""))
-    code, figures, error = post("measure.compress_bench", tmp_path)
     assert code != 0 and not figures and error

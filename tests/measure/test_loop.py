@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.loop import LoopError, insert_probe, locate, loop_gain, phase_margin, read_wrdata
+from measure.loop import LoopError, insert_probe, judge, locate, loop_gain, phase_margin, read_wrdata
 
 FREQ = np.logspace(3, 11, 401)
 
@@ -80,6 +80,26 @@ def test_tian_ideal_loop_is_exact():
 def test_no_crossing_fails():
     with pytest.raises(LoopError):
         phase_margin(FREQ, two_pole(FREQ, 0.5, 1e6, 1e9))
+
+
+def test_loop_under_one_is_judged_by_its_peak():
+    margin, crossing, peak = judge(FREQ, two_pole(FREQ, 0.5, 1e6, 1e9))
+    assert margin is None and crossing is None
+    assert peak == pytest.approx(0.5, rel=1e-3)
+
+
+def test_loop_over_one_is_judged_by_its_margin():
+    gain = two_pole(FREQ, 1e3, 1e6, 1e9)
+    margin, crossing, peak = judge(FREQ, gain)
+    assert (margin, crossing) == pytest.approx(phase_margin(FREQ, gain))
+    assert peak == pytest.approx(1e3, rel=1e-3)
+
+
+def test_broken_loop_is_not_judged_small():
+    gain = two_pole(FREQ, 0.5, 1e6, 1e9)
+    gain[3] = np.nan
+    with pytest.raises(LoopError):
+        judge(FREQ, gain)
 
 
 def test_gain_above_one_at_top_fails():

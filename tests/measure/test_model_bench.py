@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from measure import model_bench
 from measure.wrdata import WrdataError
 from model.detector import Detector
-from model.driver import dbm_to_wave
+from model.driver import Driver, amplitude_to_dbm, dbm_to_wave
 from model.follower import thermal_voltage
 from model.rapp import Stage
 
@@ -39,16 +40,16 @@ def single_runs(root):
     (root / "ports" / "ports.log").write_text(
         f"zout1_re = {FIRST.real}\nzout1_im = {FIRST.imag}\nzin2_re = {SECOND.real}\nzin2_im = {SECOND.imag}\n")
 
-    log = ["f0_hz = 77e9", "level_cycles = 40"]
+    log = ["f0_hz = 77e9", "window_cycles = 40"]
     for k, pavs in enumerate(PAVS, start=1):
-        log.append(f"pavs_dbm = {pavs}")
+        log += ["level_cycles = 40", f"pavs_dbm = {pavs}"]
         wave_file(root / "stage1" / f"stage1_{k}.txt", 40, vout=(0.0, float(STAGE1.output(dbm_to_wave(pavs)))))
     (root / "stage1" / "stage1.log").write_text("\n".join(log) + "\n")
 
-    log = ["f0_hz = 77e9", "level_cycles = 40"]
+    log = ["f0_hz = 77e9", "window_cycles = 40"]
     share = abs(SECOND / (FIRST + SECOND))
     for k, emf in enumerate(EMF, start=1):
-        log.append(f"emf_v = {emf}")
+        log += ["level_cycles = 40", f"emf_v = {emf}"]
         out = float(STAGE2.output(emf * share))
         wave_file(root / "stage2" / f"stage2_{k}.txt", 40, vout=(0.0, out), vcollector=(2.5, 1.24 * out))
     (root / "stage2" / "stage2.log").write_text("\n".join(log) + "\n")
@@ -112,14 +113,15 @@ def test_port_networks_block_dc():
     assert "cblock P a" in inductive and "l1 b N" in inductive
 
 
-def driver_runs(root, low, high):
+def driver_runs(root, low, high, settle=0, lowest=100.0):
     for name, drives in (("driver_low", low), ("driver_high", high)):
         (root / name).mkdir()
-        log = ["f0_hz = 77e9", "level_cycles = 40"]
+        log = ["f0_hz = 77e9", "window_cycles = 40"]
         for k, pavs in enumerate(drives, start=1):
-            log.append(f"pavs_dbm = {pavs}")
+            cycles = 40 + settle * (pavs >= lowest)
+            log += [f"level_cycles = {cycles}", f"pavs_dbm = {pavs}"]
             out = float(STAGE2.output(STAGE1.output(dbm_to_wave(pavs))))
-            wave_file(root / name / f"{name}_{k}.txt", 40, vout=(0.0, out), reading=(0.1, 0.0), vref=(0.79, 0.0))
+            wave_file(root / name / f"{name}_{k}.txt", cycles, vout=(0.0, out), reading=(0.1, 0.0), vref=(0.79, 0.0))
         (root / name / f"{name}.log").write_text("\n".join(log) + "\n")
 
 
@@ -134,3 +136,63 @@ def test_driver_parts_out_of_order_fail(tmp_path):
     driver_runs(tmp_path, [-40, -34, -30, -6], [-11, -8, -5, -1, 4])
     with pytest.raises(model_bench.BenchError):
         model_bench.transistors(tmp_path)
+
+
+def test_settled_levels_join_short_ones(tmp_path):
+    driver_runs(tmp_path, [-40, -34, -30, -26], [-11, -8, -5, -1, 4], settle=60, lowest=-8)
+    pavs, pout, _, _ = model_bench.transistors(tmp_path)
+    expected = [amplitude_to_dbm(float(STAGE2.output(STAGE1.output(dbm_to_wave(level))))) for level in pavs]
+    assert pout == pytest.approx(expected, abs=0.01)
+
+
+def test_level_shorter_than_its_log_fails(tmp_path):
+    driver_runs(tmp_path, [-40, -34, -30, -26], [-11, -8, -5, -1, 4])
+    log = tmp_path / "driver_high" / "driver_high.log"
+    log.write_text(log.read_text().replace("level_cycles = 40", "level_cycles = 500", 1))
+    with pytest.raises(model_bench.BenchError, match="driver_high_1.txt"):
+        model_bench.transistors(tmp_path)
+
+
+def test_missing_level_length_fails(tmp_path):
+    driver_runs(tmp_path, [-40, -34, -30, -26], [-11, -8, -5, -1, 4])
+    log = tmp_path / "driver_low" / "driver_low.log"
+    log.write_text(log.read_text().replace("level_cycles = 40\n", "", 1))
+    with pytest.raises(model_bench.BenchError, match="level lengths"):
+        model_bench.transistors(tmp_path)
+
+
+@pytest.mark.parametrize("knee", [1.2, 2.0])
+def test_settling_starts_six_db_under_the_input_1db_point(knee):
+    stage = Stage(gain=10.0, vsat=1.0, knee=knee)
+    inputs = np.arange(-40.0, 10.0, 0.5)
+    outputs = amplitude_to_dbm(stage.output(dbm_to_wave(inputs)))
+    point, _ = Driver(stage, Stage(gain=1.0, vsat=100.0, knee=2.0)).op1db()
+    assert model_bench.settle_from(inputs, outputs) == pytest.approx(point - 6.0, abs=0.05)
+
+
+def test_settling_of_a_sweep_that_never_compresses_starts_under_its_top():
+    inputs = np.array([-30.0, -20.0, -10.0, -4.0])
+    assert model_bench.settle_from(inputs, inputs + 12.0 - 0.01 * np.arange(4)) == -10.0
+
+
+def test_settle_count_is_the_compress_bench_s(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SETTLE", raising=False)
+    deck = (ROOT / "benches" / "compress.sp").read_text()
+    assert f"settle={model_bench.settle_count()} " in deck
+    monkeypatch.setenv("SIGNOFF_SETTLE", "120")
+    assert model_bench.settle_count() == 120
+
+
+@pytest.mark.parametrize("value", ["12.5", "many", "-40"])
+def test_garbled_settle_count_fails(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_SETTLE", value)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settle_count()
+
+
+@pytest.mark.parametrize("name", list(model_bench.SWEEPS))
+def test_decks_take_the_settling(name):
+    text = model_bench.deck_text(name, (460, -19.25))
+    assert ".param window=40 settle=460 settle_from=-19.25\n" in text
+    assert text.count("settle_from") == model_bench.deck_text(name).count("settle_from")
+    assert ".param window=40 settle=0 settle_from=100\n" in model_bench.deck_text(name)

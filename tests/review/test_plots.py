@@ -19,6 +19,9 @@ PSAT_W = 0.025
 KNEE = 2.0
 LAW_SHIFT_DB = 0.3
 NAMES = ("compression.png", "sparameters.png", "detector.png")
+LEVELS = [-30, -18, -14, -11, -8, -5, -1, 4]
+COMPRESS_COLUMNS = ["time", "vout", "isup", "vsup", "pref", "ic1", "ic2", "vce1", "vcb1", "vce2_1", "vce2_2", "vce2_3",
+                    "vce2_4", "vcb2_1", "vcb2_2", "vcb2_3", "vcb2_4"]
 
 
 def output_amplitude(pavs_dbm):
@@ -47,17 +50,22 @@ def run(runs, bench, corner):
     return folder
 
 
-def write_compress(folder):
-    levels = [-30, -18, -14, -11, -8, -5, -1, 4]
-    (folder / "run.log").write_text("f0_hz = 77e9\nrload_ohm = 50\nlevel_cycles = 40\n"
-                                    + "".join(f"pavs_dbm = {level}\n" for level in levels))
-    time = np.arange(40 * POINTS_PER_CYCLE + 1) / (POINTS_PER_CYCLE * F0)
+def write_compress(folder, settle=24, window=40, tail=0, drift=0.0):
+    """Levels that start 2 dB above their settled output and run on into a tail 1 dB under it."""
+    (folder / "run.log").write_text("f0_hz = 77e9\nrload_ohm = 50\n"
+                                    f"settle_cycles = {settle}\nwindow_cycles = {window}\ntail_cycles = {tail}\n"
+                                    f"level_cycles = {settle + window + tail}\n"
+                                    + "".join(f"pavs_dbm = {level}\n" for level in LEVELS))
+    cycles = np.arange((settle + window + tail) * POINTS_PER_CYCLE + 1) / POINTS_PER_CYCLE
+    time = cycles / F0
     flat = np.ones_like(time)
-    for number, level in enumerate(levels, start=1):
-        vout = output_amplitude(level) * np.sin(2 * np.pi * F0 * time)
-        write_table(folder / f"compress{number}.txt", plots.compress_bench.VECTORS,
-                    [time, vout, 0.04 * flat, 2.5 * flat, 1.75e-3 * flat, flat, flat, 2 * flat, 2 * flat,
-                     9e-3 * flat, 24e-3 * flat])
+    scale = np.select([cycles < settle, cycles <= settle + window], [10 ** (2 / 20), 1.0], 10 ** (-1 / 20))
+    ramp = 1 + drift * np.clip((cycles - settle) / window, 0, None)
+    for number, level in enumerate(LEVELS, start=1):
+        vout = scale * output_amplitude(level) * np.sin(2 * np.pi * F0 * time)
+        columns = [time, vout, 0.04 * flat, 2.5 * flat, 1.75e-3 * flat, 9e-3 * flat, 24e-3 * ramp,
+                   1.1 * flat, 1.6 * flat] + [flat] * 4 + [1.8 * flat] * 4
+        write_table(folder / f"compress{number}.txt", COMPRESS_COLUMNS, columns)
 
 
 def write_sp(folder):
@@ -121,6 +129,18 @@ def runs(pristine, tmp_path):
     return shutil.copytree(pristine, tmp_path / "runs")
 
 
+def rewrite_compress(runs, corner, **options):
+    folder = runs / "compress" / corner / "spec" / "compress" / corner
+    for path in folder.iterdir():
+        path.unlink()
+    write_compress(folder, **options)
+    write_post(folder, "measure.compress_bench")
+
+
+def settled_dbm():
+    return 10 * np.log10(output_amplitude(LEVELS) ** 2 / 100 / 1e-3)
+
+
 def test_plots_are_written_from_synthetic_runs(runs, tmp_path):
     output = tmp_path / "doc"
     data = plots.draw(runs, output)
@@ -135,8 +155,20 @@ def test_plots_are_written_from_synthetic_runs(runs, tmp_path):
     assert note.startswith("pa_core as extracted from its layout (capacitance only)")
 
 
+def test_compression_is_read_from_the_settled_window(runs):
+    rewrite_compress(runs, "slow_hot", tail=40)
+    data = plots.read_runs(runs)[0]["compress"]
+    for corner in ("tt", "slow_hot"):
+        assert data[corner]["pout_dbm"] == pytest.approx(settled_dbm(), abs=0.05), corner
+        assert (data[corner]["settle_cycles"], data[corner]["window_cycles"]) == (24, 40)
+    assert data["slow_hot"]["op1db_dbm"] == pytest.approx(data["tt"]["op1db_dbm"], abs=1e-6)
+
+
 @pytest.mark.parametrize("damage, named", [("missing run", "detector/slow_cold"), ("unfinished run", "post.log"),
-                                           ("missing level", "compress5.txt"), ("garbled number", "sp_band.txt")])
+                                           ("missing level", "compress5.txt"), ("garbled number", "sp_band.txt"),
+                                           ("unsettled level", "stage 2 current drifts"),
+                                           ("short record", "compress1.txt: record of"),
+                                           ("other settling", "differ in their settle and window cycles")])
 def test_damaged_run_fails_without_drawing(runs, tmp_path, damage, named):
     if damage == "missing run":
         shutil.rmtree(runs / "detector" / "slow_cold")
@@ -144,9 +176,17 @@ def test_damaged_run_fails_without_drawing(runs, tmp_path, damage, named):
         (runs / "detector" / "tt" / "spec" / "detector" / "tt" / "post.log").unlink()
     elif damage == "missing level":
         (runs / "compress" / "fast_cold" / "spec" / "compress" / "fast_cold" / "compress5.txt").unlink()
-    else:
+    elif damage == "garbled number":
         path = runs / "sp_driver" / "tt" / "spec" / "sp_driver" / "tt" / "sp_band.txt"
         path.write_text(path.read_text().replace("e+10", "e+1O", 1))
+    elif damage == "unsettled level":
+        rewrite_compress(runs, "fast_cold", drift=0.03)
+    elif damage == "short record":
+        path = runs / "compress" / "tt" / "spec" / "compress" / "tt" / "compress1.txt"
+        lines = path.read_text().splitlines(keepends=True)
+        path.write_text("".join(lines[:-POINTS_PER_CYCLE]))
+    else:
+        rewrite_compress(runs, "slow_cold", settle=30)
     output = tmp_path / "doc"
     result = subprocess.run([sys.executable, str(ROOT / "review" / "plots.py"), str(runs), str(output)],
                             capture_output=True, text=True, timeout=300)

@@ -69,6 +69,47 @@ The 40-cycle compression row starts each level at the quiescent point. Long leve
 
 A bias whose mean current rises with drive needs a common-mode path that lifts VB by the ballast's extra drop, or a detector-driven bias. An ideal current-controlled version of the first, fed from the stage-2 helper, lifted VB too slowly through the mirror's loop to settle within a long level, and a real one needs the IREF node to rise by 0.1 to 0.2 V at slow corners, where it already sits at 2.0 V. Neither was built. With the retuned networks on the extracted core, levels of 700 cycles put the steady OP1dB at 3.96 dBm at slow_hot, 6.16 dBm at slow_cold, 6.89 dBm at tt and 9.99 dBm at fast_cold, 1.5 to 3.4 dB under the 40-cycle row, and these figures stay listed in signoff/pending.
 
+## Compression levels settled at their drive
+
+The compress bench now lets each level settle at its drive before it measures 40 cycles. Run once on the present circuit at slow_hot on the schematic core (`signoff sim signoff/cisdrive77.toml compress --corner slow_hot --schematic --at settle=290`), with its settling count set to three times the bias time constant of 94 cycles that a first run with 460 cycles measured, it reads within 0.05 dB of levels of 700 cycles. The first run gave 4.79 dBm.
+
+| run at slow_hot, schematic core | settling count | bias time constant | largest drift over the measured cycles | OP1dB |
+|---|---|---|---|---|
+| compress bench, settled levels | 290 cycles | 1.18 ns (91 cycles) | 0.18% (stage 2), 0.005 dB | 4.84 dBm |
+| levels of 700 cycles (make steady) | | | | 4.79 dBm |
+
+## A common-mode feed for stage 2's ballasts
+
+The plan's stage bias lets each unit keep its ballast against the others while the common mode of the ballasts sees a small resistance, so that the mean current rises with drive. Five versions were run on the schematic core at slow_hot, on the cluster netlist with a first estimate of the stage-2 feed (small-signal gain 14.1 dB there), with levels of 300 to 900 cycles, each level from rest. The stiff bus of the committed mirror gave a steady OP1dB of about 4.0 dBm on that netlist.
+
+| attempt | what was built | steady OP1dB at slow_hot | why it was not kept |
+|---|---|---|---|
+| 1 | stage 2's bus driven as VB0 + 0.85 R_u/N times the bus current above 24 times the reference's base current, behavioural and unfiltered | none, the bus swung between its limits every 20 to 40 cycles | the ballasts' own capacitance (about 3 fF at each end of each rhigh, 150 fF on the bus) is inside the sensed current, so the loop gain passes one above about 190 MHz |
+| 2 | attempt 1 with the sensed current rolled off at 2 ns | still rising after 600 cycles (6.9 dBm at -5 dBm of drive) | positive feedback of 0.8 stretches the roll-off to about 10 ns for the common mode, far beyond any settled bench |
+| 3 | attempt 1 in transistors: hv PMOS mirrors on the helpers' collectors and an npn sink of the copy's current | none, the operating point latched with VB2 at 0.75 V | the pulldown's conductance is sensed too, which put the loop gain at 1.2, and the hv PMOS diode leaves the helper 0.2 V of collector headroom at slow_hot |
+| 4 | negative feedback instead: two tapped instances per cluster held at the reference's base voltage with a gain A, behavioural | 4.8 dBm (A = 5.7, stage 2), 5.5 dBm (A = 5.7, both stages), 6.5 dBm (A = 20, both stages) | a common mode of 0.15 R_u/N still drops about 2 VT at slow_hot, and the stage compresses within about 1.3 VT of base swing once its mean current is held |
+| 5 | attempt 4 in transistors for stage 2: hv PMOS input pair on the taps, npn mirrors, gain near 7 | 5.1 dBm after 900 cycles, settled in about 700 | 0.3 dB for 30 devices, a common-mode time constant near 200 cycles, and a phase margin of 24 degrees for the servo and 29 degrees for the mirror at fast_cold |
+
+None of the five changes the ballasts, so the sense sigma was not drawn again for each; the schematic core's 30 draws at fast_cold read 1.84% (stage 1) and 1.50% (stage 2) with the committed mirror. Attempt 5 held the IREF pin at 1.90 V at slow_cold, and its servo's peak loop gain was 6.6 at fast_cold. The typical power at OP1dB was not run for any of them.
+
+The committed mirror was kept. A common-mode feed that lifts the steady OP1dB past the specification's 6 dBm at slow_hot needs a gain above about 20 with a bandwidth well above the ballast's corner of about 0.2 GHz, which neither the PMOS-input servo nor a sensed-current compensation reached here. The steady figure stays listed in signoff/pending.
+
+## Stage-2 feed drawn as a centre-fed fork
+
+Both forks were first estimated from clusters 70 um wide with their taps at the middle of each cluster's edge, either in a row with a binary fork (72 um to each pair's centre and 40 um to each cluster) or in a 2 by 2 block with a star of 40 um arms and a 30 to 38 um trunk to the core's edge. That puts 45 to 60 pH of even-mode inductance in series with the bases and with the collectors, against 5 and 2.5 pH in the first estimate. S21 at tt fell from 22.9 to about 13 dB and |S22| rose to -2 dB, and a search over the T match and the output match (seven elements, 70 steps) did not bring the slow_hot S21 above 7 dB. The base side is absorbed once the T's second coil is removed, but the collector's series inductance forms a series resonance with the clusters' collector capacitance near 68 GHz, and the single choke behind it cannot resonate the collectors. A 22 ohm shunt placed at the ends of a long fork, or 88 ohm at each cluster base, cost 5 to 30 dB for the same reason. Fix taken: the compact 2 by 2 block with every tap, collector strap and common-base base at the clusters' inner corners (arms of 20, 10 and 5 um), which keeps the even-mode inductance near the first estimate. This asks the layout for taps within those lengths of the block's centre. A centre-fed collector fork would need a choke at each cluster's collector.
+
+## Odd mode of the common-base bases
+
+With the star feeds and no damping, the S-parameter run between two cluster bases and their collectors read k of -1.38 and B1 of -0.20 at 96.3 GHz at tt. Resistors between bases and between collectors, down to 25 and 12 ohm, left |S22| above 1 at 99.25 GHz. Shortening the common-base arms to 0.5 pH removed it (k above 1100), so the cause is each common-base base seeing only its 5 pH arm in the odd mode, where the star's centre is at rest, which makes the devices regenerative near 100 GHz. Fix: a ring of 10 ohm between neighbouring common-base bases, with 100 ohm rings between bases and between collectors for the low-frequency odd modes (k of the odd two-ports at least 37.8 at every corner). Without the three rings the kick's odd part fell only 14.6 dB in 300 ps at tt, against 140 to 190 dB with them.
+
+## Wider sense gates load the sense collectors
+
+With twice the sense current, the sense gates of the multiplexer dropped 0.14 V (stage 1) and 0.18 V (stage 2) at slow_hot. Doubling both gates brought the drops to 0.074 and 0.097 V but cost 1.25 dB of S21 at slow_hot (14.67 to 13.42 dB) and moved the driver's least k at fast_cold from 111 to 9.5, because the gate's drain junction sits on S2, the sense instances' collector node, which carries a third of stage 2's carrier current into the dump cascodes. Fix: 210 um (stage 1) and 420 um (stage 2), which give 13.97 dB at slow_hot; the stage-2 drop stays near 0.12 V at slow_hot, above the 0.1 V aimed at.
+
+## Odd-mode bench with one reference for two drivers
+
+The first odd-mode deck held two copies of the driver on one IREF source and one ATEST node, so each mirror took 0.5 mA and both stages ran near half current. The damping values were scanned on that deck (|S11| up to 1.95 undamped, and a common-base arm of 0.5 pH as the test that found the cause). Fix: each copy has its own 1 mA reference and ATEST load. The rings were checked again on the corrected deck, k of the odd two-ports reads 37.8 (slow_hot) to 92.7 (fast_cold), and the undamped figures above come from it.
+
 ## Carrier in the detector bias
 
 Without a bypass on the detector's base-bias stack, the carrier reached the stack through the base feed resistors and pulled REF down by 60 mV, which the tester's law reads as a temperature change. A 1 pF bypass now sits on the stack.
