@@ -4,10 +4,10 @@
 .include test_mux.sp
 
 .subckt match_in RFIN B1 GND
-xcin1 RFIN GND cap_cmim w=10.6u l=10.6u
-xlin RFIN N1 coil l=24.8p
-xcin2 N1 GND cap_cmim w=2.6u l=2.6u
-xrsi N1 GND GND rsil w=10u l=3.8u         $ 3.6 ohm burns the excess gain where power is cheap, and its rise with temperature narrows the gain spread
+xcin1 RFIN GND cap_cmim w=11.4u l=11.4u
+xlin RFIN N1 coil l=21.2p
+xcin2 N1 GND cap_cmim w=7.5u l=7.5u
+xrsi N1 GND GND rsil w=10u l=7.8u         $ 6.4 ohm burns the excess gain where power is cheap, and its rise with temperature narrows the gain spread
 lwb1 N1 B1 15p                            $ 15 um feed into the first-stage bus
 .ends match_in
 
@@ -22,17 +22,17 @@ xbf1f V1 GND cap_cmim w=12.8u l=12.8u
 xbf1g V1 GND cap_cmim w=12.8u l=12.8u
 xbf1h V1 GND cap_cmim w=12.8u l=12.8u
 lwc2 C2 N2 10p
-xlc1 V1 N2 coil l=310p                    $ first-stage choke
-xlt1 N2 TM coil l=160p
-xct TM GND cap_cmim w=10.7u l=10.7u
-xlt2 TM T3 coil l=22p
+xlc1 V1 N2 coil l=377p                    $ first-stage choke
+xlt1 N2 TM coil l=132p
+xct TM GND cap_cmim w=11.6u l=11.6u
+xlt2 TM T3 coil l=14.7p
 .ends match_inter
 
 .subckt base_feed T3 B3 GND
 xck1 T3 N3 cap_cmim w=28.4u l=28.4u       $ 3.6 pF block keeps the supply off the stabilising resistor
 xck2 T3 N3 cap_cmim w=28.4u l=28.4u
 xck3 T3 N3 cap_cmim w=28.4u l=28.4u
-xrst N3 GND GND rsil w=6u l=17.5u         $ 22 ohm across the base bus keeps k of stage 2 above 1.6, and less burns drive that stage 1 must supply
+xrst N3 GND GND rsil w=6u l=24.9u         $ 30 ohm across the base bus keeps k of stage 2 above 4, and less burns drive that stage 1 must supply
 lwb3 N3 B3 15p
 .ends base_feed
 
@@ -43,12 +43,12 @@ xbf2b V2 GND cap_cmim w=12.8u l=12.8u
 xbf2c V2 GND cap_cmim w=12.8u l=12.8u
 xbf2d V2 GND cap_cmim w=12.8u l=12.8u
 lwc4 C4 N4 8p
-xlc2 V2 N4 coil l=34.5p                   $ second-stage choke, resonates the collector
+xlc2 V2 N4 coil l=26.7p                   $ second-stage choke, resonates the collector
 xcb1 N4 OM cap_cmim w=30u l=30u           $ 4 pF block as three 1.35 pF units
 xcb2 N4 OM cap_cmim w=30u l=30u
 xcb3 N4 OM cap_cmim w=30u l=30u
-xlo OM RFOUT coil l=63p                   $ with xco, about 40 ohm at C4 at slow_hot and 46 ohm at tt
-xco RFOUT GND cap_cmim w=3.5u l=3.5u
+xlo OM RFOUT coil l=24.1p                 $ with xco and the choke, 62 ohm in parallel at C4 at 77 GHz at every corner
+xco RFOUT GND cap_cmim w=2.8u l=2.8u
 xrod RFOUT GND GND rppd w=1u l=7.5u        $ 2 kohm of port loss below the band for B1, 0.1 dB at the carrier
 .ends match_out
 
