@@ -2,8 +2,8 @@ import sys
 
 import numpy as np
 
-from measure import rf
-from measure.wrdata import WrdataError, read, report, run_folder
+from measure import rf, sp_bench
+from measure.wrdata import report, run_folder
 
 STABILITY_BAND = (1e9, 150e9)
 
@@ -11,8 +11,6 @@ STABILITY_BAND = (1e9, 150e9)
 PAIRS = {"side": ("1", "2"), "stacked": ("3", "4")}
 PARTS = ("sp_odd_low.txt", "sp_odd_band.txt", "sp_odd_high.txt")
 FINE_BAND = (40e9, 130e9)
-FINE_STEP = 50e6
-COARSE_STEP = 250e6
 
 
 def names(pair):
@@ -22,29 +20,11 @@ def names(pair):
 
 def joined(folder):
     """Frequency and every port pair's S-parameters over the whole sweep."""
-    wanted = [name for pair in PAIRS for name in names(pair)]
-    frequency = []
-    s = {name: [] for name in wanted}
-    for part in PARTS:
-        path = folder / part
-        data = read(path, ["frequency", *wanted])
-        if frequency and data["frequency"][0] <= frequency[-1][-1]:
-            raise WrdataError(f"{path}: starts at {data['frequency'][0]:g} Hz, "
-                              f"not above the end of the sweep before it")
-        frequency.append(data["frequency"])
-        for name in wanted:
-            if data[name].dtype.kind != "c":
-                raise WrdataError(f"{path}: {name} is not written as a complex vector")
-            s[name].append(data[name])
-    return np.concatenate(frequency), {name: np.concatenate(parts) for name, parts in s.items()}
+    return sp_bench.joined(folder, PARTS, [name for pair in PAIRS for name in names(pair)])
 
 
 def check_steps(frequency):
-    for (low, high), limit in ((FINE_BAND, FINE_STEP), (STABILITY_BAND, COARSE_STEP)):
-        step = rf.largest_step(frequency, low, high)
-        if step > limit * (1 + 1e-6):
-            raise ValueError(f"step of {step:g} Hz from {low:g} to {high:g} Hz, "
-                             f"where at most {limit:g} Hz is allowed")
+    sp_bench.check_steps(frequency, FINE_BAND)
 
 
 def figures(folder):

@@ -17,27 +17,27 @@ FINE_STEP = 50e6
 COARSE_STEP = 250e6
 
 
-def joined(folder):
+def joined(folder, parts=PARTS, names=NAMES):
     """Frequency and S-parameters of every part of the sweep, one after the other."""
     frequency = []
-    s = {name: [] for name in NAMES}
-    for part in PARTS:
+    s = {name: [] for name in names}
+    for part in parts:
         path = folder / part
-        data = read(path, ["frequency", *NAMES])
+        data = read(path, ["frequency", *names])
         if frequency and data["frequency"][0] <= frequency[-1][-1]:
             raise WrdataError(f"{path}: starts at {data['frequency'][0]:g} Hz, "
                               f"not above the end of the sweep before it")
         frequency.append(data["frequency"])
-        for name in NAMES:
+        for name in names:
             if data[name].dtype.kind != "c":
                 raise WrdataError(f"{path}: {name} is not written as a complex vector")
             s[name].append(data[name])
     return np.concatenate(frequency), {name: np.concatenate(parts) for name, parts in s.items()}
 
 
-def check_steps(frequency):
+def check_steps(frequency, fine_band=FINE_BAND):
     # a resonance narrower than the step would pass unseen
-    for (low, high), limit in ((FINE_BAND, FINE_STEP), (STABILITY_BAND, COARSE_STEP)):
+    for (low, high), limit in ((fine_band, FINE_STEP), (STABILITY_BAND, COARSE_STEP)):
         step = rf.largest_step(frequency, low, high)
         if step > limit * (1 + 1e-6):
             raise ValueError(f"step of {step:g} Hz from {low:g} to {high:g} Hz, "

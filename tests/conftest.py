@@ -25,6 +25,17 @@ def run_post(module, folder):
     return result.returncode, figures, result.stderr
 
 
+def run_deck(folder, deck):
+    """Run one ngspice deck in its folder on one thread, failing on any error it logs."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run([ngspice, "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=300)
+    text = (folder / "run.log").read_text()
+    assert done.returncode == 0 and "error" not in text.lower(), text
+
+
 @pytest.fixture
 def post():
     return run_post
@@ -37,16 +48,9 @@ def case(tmp_path_factory):
 
     def make(name):
         if name not in made:
-            ngspice = shutil.which("ngspice")
-            assert ngspice, "ngspice is not on the PATH"
             folder = tmp_path_factory.mktemp(name)
             shutil.copy(CASES / name / f"{name}.sp", folder)
-            (folder / ".spiceinit").write_text("set num_threads=1\n")
-            with open(folder / "run.log", "w") as log:
-                done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                      stderr=subprocess.STDOUT, timeout=300)
-            text = (folder / "run.log").read_text()
-            assert done.returncode == 0 and "error" not in text.lower(), text
+            run_deck(folder, f"{name}.sp")
             made[name] = folder
         return made[name]
 

@@ -1,10 +1,9 @@
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, run_deck
 from measure import compress_bench
 
 F0 = 77e9
@@ -19,19 +18,12 @@ def deck(tmp_path_factory):
 
     def run(parameters="settle=100 window=40 tail=0"):
         if parameters not in made:
-            ngspice = shutil.which("ngspice")
-            assert ngspice, "ngspice is not on the PATH"
             folder = tmp_path_factory.mktemp("compress")
             text = (CASES / "compress" / "compress.sp").read_text()
             assert ".param settle=100 window=40 tail=0\n" in text
             text = text.replace(".param settle=100 window=40 tail=0\n", f".param {parameters}\n")
             (folder / "compress.sp").write_text(text)
-            (folder / ".spiceinit").write_text("set num_threads=1\n")
-            with open(folder / "run.log", "w") as log:
-                done = subprocess.run([ngspice, "-b", "compress.sp"], cwd=folder, stdout=log,
-                                      stderr=subprocess.STDOUT, timeout=300)
-            log_text = (folder / "run.log").read_text()
-            assert done.returncode == 0 and "error" not in log_text.lower(), log_text
+            run_deck(folder, "compress.sp")
             made[parameters] = folder
         return made[parameters]
 

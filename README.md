@@ -1,6 +1,6 @@
 # cisdrive77
 
-cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give about 25 dB of gain at typical. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so its breakdown moves toward BVCBO and the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die at DC.
+cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give about GAIN_TT dB of gain at typical. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so its breakdown moves toward BVCBO and the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die at DC.
 
 ```
                   VCC                       VCC
@@ -18,7 +18,7 @@ cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive 
                                   ATEST
 ```
 
-The core pa_core (both stages, the mirror bias, both cascode-base biases and their bypass) is drawn by `layout/pa_core.py`, and every row below runs on its extraction, with capacitance only. The detector, the test multiplexer and the matching networks stay schematics. A Python model of the driver predicts its OP1dB and the detector's reading from single-block runs. Pins, operating point, curves, the model's equations and parameters, the production tester's procedure and limits, and the records too long for CI are in the [cisdrive77 datasheet](doc/datasheet.md).
+Stage 1 is a row of 27 npn13G2 instances and stage 2 a 2 by 2 block of four clusters of 12, every instance with a ballast of its own, so that a third of them can serve as sense devices and the extraction keeps each one's area draw apart. Each cluster has its own common-base device, and the driver joins the clusters' bases, collectors and common-base bases through short star feeds, with damping rings against their odd modes. The core pa_core (both stages, the mirror bias, both cascode-base biases and their bypass) is drawn by `layout/pa_core.py`, and every row below runs on its extraction, with capacitance only. The detector, the test multiplexer and the matching networks stay schematics. A Python model of the driver predicts its OP1dB and the detector's reading from single-block runs. Pins, operating point, curves, the model's equations and parameters, the production tester's procedure and limits, and the records too long for CI are in the [cisdrive77 datasheet](doc/datasheet.md).
 
 ![pa_core layout](doc/pa_core_layout.png)
 
@@ -129,10 +129,10 @@ The sign-off run schedules the benches in the order of the rows, so the detector
 | `make records` | runs the model bench at six temperatures for each process corner and writes the datasheet's records |
 | `make limits` | runs the tester bench on 30 draws at each corner and writes the tester's pass windows, `review/tester_limits.json` |
 | `make screen` | runs the tester bench on copies of the circuit with each die defect of `tests/defects/` and writes `review/screen.md` |
-| `make steady` | compression with levels of 700 cycles beside the 40-cycle sweep at the four corners; it fails when a long level still drifts by 0.02 dB or more over its last 100 cycles |
+| `make steady` | the compress bench at the four corners, each corner settled for three of its own bias time constants, with a second 40-cycle window 2.08 ns after the first; it fails where the two windows' OP1dB differ by more than 0.3 dB or a corner withholds its settled figure |
 | `make crossings` | every bench at the three crossings, the detector and sense with 10 draws |
 | `make schematic` | every row's bench at the four corners on the schematic core, the detector and sense with 10 draws |
-| `make review` | 100 sense draws at tt and at fast_cold, two unit currents over 20 draws on the schematic, and the detector step |
+| `make review` | 100 sense draws at tt and at fast_cold, the currents of four instances of one cluster over 20 draws on the schematic, and the detector step |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, netgen and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages and, into a virtual environment under `build/`, the Python packages (numpy, pytest, matplotlib and klayout), then calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
@@ -150,4 +150,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `signoff/` | the two sign-off configurations, the copies of the locked limits and the list of open items |
 | `doc/` | the datasheet and its curves, the design review table, the design failures and the layout picture |
 
-The IHP SG13G2 kit has no inductor model, so every coil is the project's lumped ladder (`cells/coil.sp`) with a Q of 15 from 60 to 150 GHz. ngspice treats a node named GND as its global ground, so GND stands for the chip's ground plane, and each stage's emitter strap (E1, E2) and each common-base base wire (CB1 to CAS1, CB2 to CAS2) carries its estimated inductance in `cells/cisdrive77.sp`. The reference for the cascode stage with a helper-transistor bias is K. M. Nguyen, A 77 GHz Power Amplifier in Silicon Germanium BiCMOS Technology, Master's thesis, Massachusetts Institute of Technology, 2006 (sections 3.3, 4.1 and 4.2).
+The IHP SG13G2 kit has no inductor model, so every coil is the project's lumped ladder (`cells/coil.sp`) with a Q of 15 from 60 to 150 GHz. ngspice treats a node named GND as its global ground, so GND stands for the chip's ground plane, and each stage's emitter strap (E1, E2) and each common-base base wire (CB1 to CAS1, and stage 2's star from CAS2 to each cluster's CB2_k) carries its estimated inductance in `cells/cisdrive77.sp`. The reference for the cascode stage with a helper-transistor bias is K. M. Nguyen, A 77 GHz Power Amplifier in Silicon Germanium BiCMOS Technology, Master's thesis, Massachusetts Institute of Technology, 2006 (sections 3.3, 4.1 and 4.2).

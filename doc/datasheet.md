@@ -88,6 +88,8 @@ From the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that 
 
 ### Schematic core
 
+These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
+
 From `make schematic`, the same benches with `--schematic` and the same seeds. The detector bench at fast_cold and the model bench at fast_cold were run again after their top and bottom levels were widened, because the schematic core's 31.8 dB of gain at fast_cold left four detector draws short of 1 dB of compression and the model bench's lowest level above -5 dBm of output (`signoff sim signoff/cisdrive77.toml detector --corner fast_cold --schematic --samples 10` and the same for `model`).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
@@ -117,6 +119,8 @@ The model's OP1dB against the transistors' at each corner is in Model, and its r
 
 ### Steady drive
 
+The table below comes from the previous cut's 40-cycle row and its levels of 700 cycles. The compress bench now settles each level before it measures; see the README's Compression and the stage bias.
+
 The op1db row starts each 40-cycle level at the quiescent point, while the unit ballasts take 1 to 2 ns (80 to 150 carrier cycles) to settle under drive. Levels of 700 cycles on the extracted core (`make steady`, all eight levels at the four corners) give a lower OP1dB, because each unit's ballast returns the mean stage current to its quiescent value under steady drive.
 
 | corner | OP1dB, 40 cycles | OP1dB, steady | difference | Psat, steady | DC power, 40 cycles | DC power, steady | drift over the last 100 cycles |
@@ -129,6 +133,8 @@ The op1db row starts each 40-cycle level at the quiescent point, while the unit 
 The steady OP1dB at slow_hot (3.96 dBm) is below the specification's 6 dBm. The op1db row, which reads 40-cycle levels, does not show this, and the gap is listed in the project's open items. Three long levels still drift by 0.020 to 0.029 dB over their last 100 cycles, at or just over the 0.02 dB that `make steady` takes as settled, so the target ended with its failure status, and those figures may fall by a few hundredths of a dB more.
 
 ### Crossings
+
+These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
 
 From `make crossings` on the extracted core, every bench once and the detector and sense benches with 10 draws.
 
@@ -155,7 +161,7 @@ The detector misses at fast_hot_low, where 3 of the 10 draws exceed 1.5 dB. V(RE
 
 ![compression](compression.png)
 
-Output power and transducer gain at 77 GHz against the available power at RFIN, with each corner's OP1dB marked, from the compress bench at the four corners on the extracted core (`make plots`). Each level lasts 40 carrier cycles from the quiescent point, so the curves overstate compression under steady drive (see Steady drive).
+Output power and transducer gain at 77 GHz against the available power at RFIN, with each corner's OP1dB marked, from the compress bench at the four corners on the extracted core of the previous cut (`make plots`), whose levels lasted 40 carrier cycles from the quiescent point and so overstate compression under steady drive. `make plots` was not run again on this cut.
 
 ![S-parameters](sparameters.png)
 
@@ -201,6 +207,8 @@ m is the collector's amplitude per volt at RFOUT, from the lowest level of stage
 
 ### Model against the transistors
 
+These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
+
 From the model bench of the sign-off run `signoff run signoff/cisdrive77.toml` on the extracted core. The transistors' OP1dB is the same bench's own 40-cycle sweep of the whole driver, with twelve levels from -40 to +4 dBm run in two parts side by side, and the model's is read from its continuous curve.
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
@@ -226,6 +234,8 @@ Stage 2 sets the driver's OP1dB at every corner. Stage 1 is backed off by at lea
 The fitted parameters at each corner are in Records.
 
 ## Production test
+
+These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
 
 The DC screen rejects a die whose bias, sense units, detector or test multiplexer is broken, with DC equipment alone and no RF source. It reads the supply current, the IREF pin voltage, the two sense currents and the detector's two outputs through ATEST, one at a time. It measures neither gain nor output power nor the detector's response to RF. Every figure here comes from the tester bench (`benches/tester.sp`, the bench `tester` of the sign-off configuration) in ngspice with the kit's models, which applies exactly the procedure below with the same sources and loads. None comes from a tester or a die.
 
@@ -353,6 +363,8 @@ Six of the eleven defects are rejected. The five misses, and why:
 A short across the sense-1 gate is caught at sense 2 (both sense units on ATEST), not at sense 1, whose reading it leaves unchanged.
 
 ## Records
+
+These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
 
 These records take too long for CI. `make records` runs the model bench at six temperatures from -40 to 125 C at each of three process corners (typical at 2.5 V, ss with wcs passives at 2.375 V, ff with bcs passives at 2.625 V), fits the model at each, and writes the tables below. slow_hot, slow_cold and fast_cold are points of these sweeps. The transistors' checks are the same bench's own 40-cycle runs and the long levels of `make steady`.
 

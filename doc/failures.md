@@ -110,6 +110,14 @@ With twice the sense current, the sense gates of the multiplexer dropped 0.14 V 
 
 The first odd-mode deck held two copies of the driver on one IREF source and one ATEST node, so each mirror took 0.5 mA and both stages ran near half current. The damping values were scanned on that deck (|S11| up to 1.95 undamped, and a common-base arm of 0.5 pH as the test that found the cause). Fix: each copy has its own 1 mA reference and ATEST load. The rings were checked again on the corrected deck, k of the odd two-ports reads 37.8 (slow_hot) to 92.7 (fast_cold), and the undamped figures above come from it.
 
+## Extraction moved the driver's gain peak below the band
+
+With the core drawn as a 2 by 2 block of clusters, the driver's S21 at slow_hot read 14.0 dB on the schematic core and 10.5 dB on the extracted core. The DC operating points of the two agreed within 1 mV, so the loss is the wiring capacitance (48 fF on stage 1's 165 um collector band, 26 fF on B1, 22 fF on each X2_k, 12 fF on each CB2_k and B3_k), which moved the driver's gain peak from the carrier down to about 64 GHz, where S21 at slow_hot already fell by about 1 dB/GHz. Retuning the coils and capacitors alone reached 12.3 dB, limited by S11 at the cold corners and stage 1's B1 near 45 GHz. The networks were retuned against the extracted core at all four corners with the input shunt raised from 3.6 to 6.4 ohm and the base-feed shunt from 22 to 30 ohm, the first-stage choke lengthened to 377 pH to keep the input's low-frequency resonance damped (a shorter choke with the larger shunt read k of -2.6 at 13.25 GHz at fast_cold), and the output match held within 4% of its load. The load line at C4 is 62 ohm in parallel at 77 GHz at every corner.
+
+## Risers between the clusters' instances
+
+The clusters' 4.45 um RF capacitors at a 6.0 um pitch leave 0.35 um between their Metal5 plates, so no riser can leave a cluster between its instances. The sense, dump-base and bypass-ground risers leave at the clusters' ends, the bypass plates reach the outer end on a Metal5 strip over the instance row, and risers and their landings keep a pitch of 4.5 um, because a 2.4 um TopMetal2 riser beside another needs 4.4 um (41 TM2.b hits at 4.0 um).
+
 ## Carrier in the detector bias
 
 Without a bypass on the detector's base-bias stack, the carrier reached the stack through the base feed resistors and pulled REF down by 60 mV, which the tester's law reads as a temperature change. A 1 pF bypass now sits on the stack.
