@@ -1,6 +1,6 @@
 # cisdrive77 datasheet
 
-cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give 25 dB of gain and 10 dBm of output at 1 dB of compression at typical, into 50 ohm. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die with DC equipment alone.
+cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give 21 dB of gain at typical into 50 ohm. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die with DC equipment alone.
 
 ```
                   VCC                       VCC
@@ -18,7 +18,7 @@ cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive 
                                   ATEST
 ```
 
-The core pa_core holds both stages, the mirror bias with its sense units and both cascode-base biases with their bypass. It is drawn (0.088 mm2) and every figure marked extracted comes from its layout as Magic extracts it, with capacitance only. The matching networks, the detector and the test multiplexer are schematics.
+The core pa_core holds both stages, the mirror bias with its sense units and both cascode-base biases with their bypass. It is drawn (342.0 by 341.0 um, 0.117 mm2) and every figure marked extracted comes from its layout as Magic extracts it, with capacitance only. The matching networks, the detector and the test multiplexer are schematics.
 
 ![pa_core layout](pa_core_layout.png)
 
@@ -43,7 +43,7 @@ The core pa_core holds both stages, the mirror bias with its sense units and bot
 | stage 2 current | 24.08 mA | 23.90 mA | 24.05 mA | 24.34 mA |
 | supply power, zero drive to OP1dB, largest | 104.6 mW | 93.7 mW | 95.5 mW | 116.9 mW |
 
-The stage currents are read at the collector feeds at the lowest level (-30 dBm), and the power includes the reference, from the compress bench of the sign-off run (extracted core). The specification holds DC power at typical (at most 110 mW), and the fast_cold figure is given for the supply's design. The typical figure meets the specification but lies above the 98 mW that the architecture budgets at OP1dB. Stage 1 has 9 units of three npn13G2 Nx=1 instances (7 main, 2 sense) and two common-base devices of Nx=8. Stage 2 has 24 units of two instances (20 main, 4 sense) and three common-base devices of Nx=10. The common-emitter collectors sit at 0.9 V, held by the cascode-base biases.
+The stage currents are read at the collector feeds at the lowest level (-30 dBm), and the power includes the reference, from the compress bench of the sign-off run (extracted core). The specification holds DC power at typical (at most 110 mW), and the fast_cold figure is given for the supply's design. The typical figure meets the specification but lies above the 98 mW that the architecture budgets at OP1dB. Stage 1 has 27 npn13G2 Nx=1 instances (18 main, 9 sense), each with a ballast and an RF capacitor of its own, two common-base devices of Nx=8 and two dump cascodes of Nx=1. Stage 2 has four clusters of 12 such instances (8 main, 4 sense), each cluster with one common-base device of Nx=6 and one dump cascode of Nx=2, drawn as a 2 by 2 block. The common-emitter collectors sit at 0.9 V, held by the cascode-base biases.
 
 The supply currents at zero drive with every enable low come from the tester bench on the extracted core (`make limits`, nominal dies). The rest is what the two stages do not draw: the mirror's reference and helpers, both cascode-base biases and the detector.
 
