@@ -1,10 +1,10 @@
 cisdrive77 compression sweep at 77 GHz, levels settled at their drive
 .include ../cells/cisdrive77.sp
 
-* settle covers three bias time constants at slow_hot, the corner that decides the row (110 cycles on
-* the schematic core); the post script checks it against each run's own levels and withholds op1db at a
-* corner whose time constant is longer, because three of fast_cold's would more than double its time
-.param f0=77e9 settle=350 window=40 tail=0
+* settle covers three bias time constants at slow_hot, the corner that decides the row (94 cycles on the
+* schematic core); the post script checks it against each run's own levels and withholds op1db at a
+* corner whose time constant is longer, because three of fast_cold's would almost triple its time
+.param f0=77e9 settle=300 window=40 tail=0
 .csparam settle={settle}
 .csparam window={window}
 .csparam tail={tail}
@@ -24,11 +24,8 @@ rsrc src rfin 50
 rload rfout 0 50
 xdut rfin rfout vcc 0 iref atest ten_det ten_ref ten_s1 ten_s2 cisdrive77
 
-* stage 2 probes, one set for each of its four clusters
 .save v(rfout) i(vcc) v(vcc) v(iref) v(xdut.xdrv.e1) v(xdut.xdrv.e2) v(xdut.xdrv.xcore.x1) v(xdut.xdrv.c2) v(xdut.xdrv.cb1)
-+ v(xdut.xdrv.x2_1) v(xdut.xdrv.x2_2) v(xdut.xdrv.x2_3) v(xdut.xdrv.x2_4)
-+ v(xdut.xdrv.c4_1) v(xdut.xdrv.c4_2) v(xdut.xdrv.c4_3) v(xdut.xdrv.c4_4)
-+ v(xdut.xdrv.cb2_1) v(xdut.xdrv.cb2_2) v(xdut.xdrv.cb2_3) v(xdut.xdrv.cb2_4)
++ v(xdut.xdrv.xcore.x2) v(xdut.xdrv.c4) v(xdut.xdrv.cb2)
 + i(l.xdut.xdrv.xinter.lwc2) i(l.xdut.xdrv.xout.lwc4)
 .control
 echo "f0_hz = 77e9"
@@ -54,18 +51,12 @@ foreach pavs -30 -18 -14 -11 -8 -5 -1 4
   let pref = v(iref)*(1m - v(iref)/1meg)
   let vce1 = v(xdut.xdrv.xcore.x1) - v(xdut.xdrv.e1)
   let vcb1 = v(xdut.xdrv.c2) - v(xdut.xdrv.cb1)
-  let vce2_1 = v(xdut.xdrv.x2_1) - v(xdut.xdrv.e2)
-  let vce2_2 = v(xdut.xdrv.x2_2) - v(xdut.xdrv.e2)
-  let vce2_3 = v(xdut.xdrv.x2_3) - v(xdut.xdrv.e2)
-  let vce2_4 = v(xdut.xdrv.x2_4) - v(xdut.xdrv.e2)
-  let vcb2_1 = v(xdut.xdrv.c4_1) - v(xdut.xdrv.cb2_1)
-  let vcb2_2 = v(xdut.xdrv.c4_2) - v(xdut.xdrv.cb2_2)
-  let vcb2_3 = v(xdut.xdrv.c4_3) - v(xdut.xdrv.cb2_3)
-  let vcb2_4 = v(xdut.xdrv.c4_4) - v(xdut.xdrv.cb2_4)
+  let vce2 = v(xdut.xdrv.xcore.x2) - v(xdut.xdrv.e2)
+  let vcb2 = v(xdut.xdrv.c4) - v(xdut.xdrv.cb2)
   * stage currents at the collector feeds, outside the core
   let ic1 = -i(l.xdut.xdrv.xinter.lwc2)
   let ic2 = -i(l.xdut.xdrv.xout.lwc4)
-  wrdata compress{$&level}.txt vout isup vsup pref ic1 ic2 vce1 vcb1 vce2_1 vce2_2 vce2_3 vce2_4 vcb2_1 vcb2_2 vcb2_3 vcb2_4
+  wrdata compress{$&level}.txt vout isup vsup pref ic1 ic2 vce1 vcb1 vce2 vcb2
   let level = level + 1
 end
 .endc

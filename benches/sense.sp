@@ -1,4 +1,4 @@
-cisdrive77 sense current against the main instances at zero drive
+cisdrive77 sense current against the main units at zero drive
 .include ../cells/cisdrive77.sp
 
 vcc vcc 0 {vdd}
@@ -23,7 +23,7 @@ rten2 en2 ten_s2 1k
 rdet ten_det 0 1k
 rref ten_ref 0 1k
 
-* the main instances' collector current is the common-base devices' emitter current, read at the
+* the main units' collector current is the common-base devices' emitter current, read at the
 * stage's collector feed and base strap outside the core, so it holds on the extracted core too
 .save i(vpin) v(vcc) v(xdut.xdrv.s1) v(xdut.xdrv.s2) v(atest)
 + i(l.xdut.xdrv.xinter.lwc2) i(l.xdut.xdrv.lcb1) i(l.xdut.xdrv.xout.lwc4) i(l.xdut.xdrv.lcb2)
@@ -35,7 +35,7 @@ let drop = v(atest) - v(xdut.xdrv.s1)
 meas tran isense avg i(vpin) from=1n to=2n
 meas tran imain avg main from=1n to=2n
 meas tran drop1 avg drop from=1n to=2n
-let error = 100 * (isense * 18 / 9 / imain - 1)
+let error = 100 * (isense * 7 / 2 / imain - 1)
 set error1 = "$&error"
 set dropv1 = "$&drop1"
 let vddv = mean(v(vcc))
@@ -48,7 +48,7 @@ let drop = v(atest) - v(xdut.xdrv.s2)
 meas tran isense avg i(vpin) from=1n to=2n
 meas tran imain avg main from=1n to=2n
 meas tran drop2 avg drop from=1n to=2n
-let error = 100 * (isense * 32 / 16 / imain - 1)
+let error = 100 * (isense * 20 / 4 / imain - 1)
 set error2 = "$&error"
 set dropv2 = "$&drop2"
 

@@ -57,8 +57,8 @@ let isense1_ua = 1e6 * is1
 let isense2_ua = 1e6 * is2
 let det_zero_mv = 1000 * (vdet - vref)
 * the supply current that the stages do not draw, with each stage's current taken from its sense
-* reading at the instance ratio (27 instances to 9 sense instances in stage 1, 48 to 16 in stage 2)
-let idd_rest_ma = 1000 * (idd_a - is1 * 27 / 9 - is2 * 48 / 16)
+* reading at the unit ratio (9 units to 2 sense units in stage 1, 24 to 4 in stage 2)
+let idd_rest_ma = 1000 * (idd_a - is1 * 9 / 2 - is2 * 24 / 4)
 echo "idd_ma = $&idd_ma"
 echo "iref_pin_v = $&viref"
 echo "isense1_ua = $&isense1_ua"

@@ -9,10 +9,10 @@ xrmb M GND GND rhigh w=0.5u l=8.3u
 
 * reference unit
 xqc IREF N RC GND npn13G2 Nx=1   $ base held off IREF, so the reference's Vce and self-heating stay out of the loop
-xqr1 RC rb1 GND GND npn13G2 Nx=1   $ two stage-2 instances at 0.5 mA, each with a ballast of its own
-xqr2 RC rb2 GND GND npn13G2 Nx=1
-xrr1 VB1 rb1 GND rhigh w=0.5u l=64u   $ a stage-2 instance's ballast, one on each bus, so the mirror holds their mean
-xrr2 VB2 rb2 GND rhigh w=0.5u l=64u
+xqr RC RB GND GND npn13G2 Nx=1   $ a stage-2 unit at 1 mA, two instances
+xqr2 RC RB GND GND npn13G2 Nx=1
+xrr1 VB1 RB GND rhigh w=0.5u l=64u   $ two ballasts of twice a unit's, so RB sees the mean of VB1 and VB2
+xrr2 VB2 RB GND rhigh w=0.5u l=64u
 xcc IREF GND cap_cmim w=12.8u l=12.8u m=64   $ 16 pF, dominant pole of the mirror loop
 
 * beta helpers

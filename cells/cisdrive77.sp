@@ -4,10 +4,10 @@
 .include test_mux.sp
 
 .subckt match_in RFIN B1 GND
-xcin1 RFIN GND cap_cmim w=11.4u l=11.4u
-xlin RFIN N1 coil l=21.2p
-xcin2 N1 GND cap_cmim w=7.5u l=7.5u
-xrsi N1 GND GND rsil w=10u l=7.8u         $ 6.4 ohm burns the excess gain where power is cheap, and its rise with temperature narrows the gain spread
+xcin1 RFIN GND cap_cmim w=10.6u l=10.6u
+xlin RFIN N1 coil l=24.8p
+xcin2 N1 GND cap_cmim w=2.6u l=2.6u
+xrsi N1 GND GND rsil w=10u l=3.8u         $ 3.6 ohm burns the excess gain where power is cheap, and its rise with temperature narrows the gain spread
 lwb1 N1 B1 15p                            $ 15 um feed into the first-stage bus
 .ends match_in
 
@@ -22,17 +22,17 @@ xbf1f V1 GND cap_cmim w=12.8u l=12.8u
 xbf1g V1 GND cap_cmim w=12.8u l=12.8u
 xbf1h V1 GND cap_cmim w=12.8u l=12.8u
 lwc2 C2 N2 10p
-xlc1 V1 N2 coil l=377p                    $ first-stage choke
-xlt1 N2 TM coil l=132p
-xct TM GND cap_cmim w=11.6u l=11.6u
-xlt2 TM T3 coil l=14.7p
+xlc1 V1 N2 coil l=310p                    $ first-stage choke
+xlt1 N2 TM coil l=160p
+xct TM GND cap_cmim w=10.7u l=10.7u
+xlt2 TM T3 coil l=26.6p
 .ends match_inter
 
 .subckt base_feed T3 B3 GND
 xck1 T3 N3 cap_cmim w=28.4u l=28.4u       $ 3.6 pF block keeps the supply off the stabilising resistor
 xck2 T3 N3 cap_cmim w=28.4u l=28.4u
 xck3 T3 N3 cap_cmim w=28.4u l=28.4u
-xrst N3 GND GND rsil w=6u l=24.9u         $ 30 ohm across the base bus keeps k of stage 2 above 4, and less burns drive that stage 1 must supply
+xrst N3 GND GND rsil w=6u l=17.5u         $ 22 ohm across the base bus keeps k of stage 2 above 1.6, and less burns drive that stage 1 must supply
 lwb3 N3 B3 15p
 .ends base_feed
 
@@ -43,12 +43,12 @@ xbf2b V2 GND cap_cmim w=12.8u l=12.8u
 xbf2c V2 GND cap_cmim w=12.8u l=12.8u
 xbf2d V2 GND cap_cmim w=12.8u l=12.8u
 lwc4 C4 N4 8p
-xlc2 V2 N4 coil l=26.7p                   $ second-stage choke, resonates the collector
+xlc2 V2 N4 coil l=37.5p                   $ second-stage choke, resonates the collector
 xcb1 N4 OM cap_cmim w=30u l=30u           $ 4 pF block as three 1.35 pF units
 xcb2 N4 OM cap_cmim w=30u l=30u
 xcb3 N4 OM cap_cmim w=30u l=30u
-xlo OM RFOUT coil l=24.1p                 $ with xco and the choke, 62 ohm in parallel at C4 at 77 GHz at every corner
-xco RFOUT GND cap_cmim w=2.8u l=2.8u
+xlo OM RFOUT coil l=63p                   $ with xco, about 40 ohm at C4 at slow_hot and 46 ohm at tt
+xco RFOUT GND cap_cmim w=3.5u l=3.5u
 xrod RFOUT GND GND rppd w=1u l=7.5u        $ 2 kohm of port loss below the band for B1, 0.1 dB at the carrier
 .ends match_out
 
@@ -75,49 +75,11 @@ xinter C2 T3 VCCI GND match_inter
 xfeed T3B B3 GND base_feed
 xout C4 RFOUT VCCI GND match_out
 xsupply VCC VCCI GND supply
-xcore B1 C2 CB1 B3_1 B3_2 B3_3 B3_4 X2_1 X2_2 X2_3 X2_4 C4_1 C4_2 C4_3 C4_4 CB2_1 CB2_2 CB2_3 CB2_4
-+ CAS1 CAS2 E1 E2 S1 S2 D1 D2 IREF VCCI GND pa_core
-
-* stage-2 feeds
-* clusters 70 um wide in a 2 by 2 block (1 and 2 on top, 3 and 4 below), each mirrored so that its
-* base tap, collector strap and common-base bases lie at its corner by the block's centre. Each feed
-* is a star of four equal arms from that centre, 20 um long to the base buses, 10 um to the collector
-* straps and 5 um to the common-base bases, and a 1 um stub joins the bias's bypass.
-lb3_1 B3 B3_1 20p
-lb3_2 B3 B3_2 20p
-lb3_3 B3 B3_3 20p
-lb3_4 B3 B3_4 20p
-lc4_1 C4_1 C4 10p
-lc4_2 C4_2 C4 10p
-lc4_3 C4_3 C4 10p
-lc4_4 C4_4 C4 10p
-lcb2 CB2 CAS2 1p
-lcb2_1 CB2 CB2_1 5p
-lcb2_2 CB2 CB2_2 5p
-lcb2_3 CB2 CB2_3 5p
-lcb2_4 CB2 CB2_4 5p
-
-* odd-mode damping
-* the star's centre and the matches carry no current in an odd mode of the clusters, so rings of
-* resistors between neighbouring clusters damp those modes and cost the even mode nothing
-xrbo12 B3_1 B3_2 GND rsil w=1u l=13.25u   $ 100 ohm between bases
-xrbo24 B3_2 B3_4 GND rsil w=1u l=13.25u
-xrbo43 B3_4 B3_3 GND rsil w=1u l=13.25u
-xrbo31 B3_3 B3_1 GND rsil w=1u l=13.25u
-xrco12 C4_1 C4_2 GND rsil w=1u l=13.25u   $ 100 ohm between collectors
-xrco24 C4_2 C4_4 GND rsil w=1u l=13.25u
-xrco43 C4_4 C4_3 GND rsil w=1u l=13.25u
-xrco31 C4_3 C4_1 GND rsil w=1u l=13.25u
-* in an odd mode each common-base base sees only its 5 pH arm, and the devices turn regenerative
-* near 100 GHz, which 10 ohm between neighbouring bases damps
-xrko12 CB2_1 CB2_2 GND rsil w=4u l=4.5u
-xrko24 CB2_2 CB2_4 GND rsil w=4u l=4.5u
-xrko43 CB2_4 CB2_3 GND rsil w=4u l=4.5u
-xrko31 CB2_3 CB2_1 GND rsil w=4u l=4.5u
-
+xcore B1 C2 B3 C4 CB1 CB2 CAS1 CAS2 E1 E2 S1 S2 D1 D2 IREF VCCI GND pa_core
 lcb1 CB1 CAS1 2.2p                        $ two common-base bases, each 4.3 um from its bypass units as drawn
 xbj1a CAS1 GND cap_cmim w=12.8u l=12.8u   $ two more bypass units at the join hold stage 1's k above 1.2 at fast_cold
 xbj1b CAS1 GND cap_cmim w=12.8u l=12.8u
+lcb2 CB2 CAS2 1.4p                        $ three bases, each 4.3 um from its bypass units as drawn
 le1 E1 GND 1p                             $ emitter strap onto the ground plane, a via under each unit
 le2 E2 GND 0.5p
 xdet C4 DET REF VCCI GND detector

@@ -17,9 +17,9 @@ xnr REF TEN_REF ATEST GND sg13_hv_nmos w=40u l=0.45u ng=8 as=12p ad=12p ps=52u p
 xpr REF ten_ref_b ATEST VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=52u pd=52u
 
 * sense gates
-xns1 S1 TEN_S1 ATEST GND sg13_hv_nmos w=210u l=0.45u ng=42 as=63p ad=63p ps=262.5u pd=262.5u   $ under 0.1 V at 3 mA at slow and hot, which keeps S near X
+xns1 S1 TEN_S1 ATEST GND sg13_hv_nmos w=140u l=0.45u ng=28 as=42p ad=42p ps=175u pd=175u   $ under 0.1 V at 2 mA at slow and hot, which keeps S near X
 xps1 S1 ten_s1_b ATEST VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=52u pd=52u   $ weak at 1 V, kept small for the ATEST load
-xns2 S2 TEN_S2 ATEST GND sg13_hv_nmos w=420u l=0.45u ng=84 as=126p ad=126p ps=525u pd=525u   $ its drain loads the sense collectors at the carrier, so wider costs stage-2 gain
+xns2 S2 TEN_S2 ATEST GND sg13_hv_nmos w=280u l=0.45u ng=56 as=84p ad=84p ps=350u pd=350u   $ twice stage 1's for four sense units
 xps2 S2 ten_s2_b ATEST VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=52u pd=52u
 
 * dump-base pull-downs

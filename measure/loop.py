@@ -183,7 +183,7 @@ def bench_deck(header, cells, loops):
         "rc4 vcc c4 1",
         "rb1 b1 0 50",
         "rb3 b3 0 50",
-        "xcore b1 c2 cas1 b3 b3 b3 b3 x2_1 x2_2 x2_3 x2_4 c4 c4 c4 c4 cas2 cas2 cas2 cas2 cas1 cas2 0 0 s1 s2 d1 d2 iref vcc 0 pa_core",
+        "xcore b1 c2 b3 c4 cas1 cas2 cas1 cas2 0 0 s1 s2 d1 d2 iref vcc 0 pa_core",
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",

@@ -13,12 +13,12 @@ SAMPLES = 30
 READINGS = {
     "idd_ma": ("mA", "supply current, every enable low, ATEST open", 0.05),
     "iref_pin_v": ("V", "IREF pin voltage with 1 mA into the pin, every enable low", 0.001),
-    "isense1_ua": ("uA", "current into ATEST held at 1.0 V, TEN_S1 alone high", 3.0),
-    "isense2_ua": ("uA", "current into ATEST held at 1.0 V, TEN_S2 alone high", 8.0),
+    "isense1_ua": ("uA", "current into ATEST held at 1.0 V, TEN_S1 alone high", 2.0),
+    "isense2_ua": ("uA", "current into ATEST held at 1.0 V, TEN_S2 alone high", 4.0),
     "ref_v": ("V", "ATEST open, TEN_REF alone high", 0.001),
     "det_v": ("V", "ATEST open, TEN_DET alone high, no RF drive", 0.001),
     "det_zero_mv": ("mV", "det_v - ref_v, the detector reading at zero drive", 0.2),
-    "idd_rest_ma": ("mA", "idd_ma - (27/9 isense1 + 48/16 isense2) / 1000, the supply current that the stages do not draw", 0.1),
+    "idd_rest_ma": ("mA", "idd_ma - (9/2 isense1 + 24/4 isense2) / 1000, the supply current that the stages do not draw", 0.1),
 }
 SPREAD_SHARE = 0.05
 RULE = ("guard = 5% of the spread (min to max over every good die) + the largest sigma of one corner's "
