@@ -262,15 +262,15 @@ The drawn core was reviewed by a CI run on a clean clone, by reading the cells, 
    * - D2
      - 30 held-out draws at fast_cold on the drawn core: 8.99% worst.
      - high
-     - Single Nx=1 instances with a ballast each, more sense instances (9 of 27 in stage 1, 16 of 48 in stage 2), and the stage-2 dumps sized to carry them, so that the Nx on the output collector does not grow (32 against 34).
+     - Single Nx=1 instances with a ballast each and more sense instances (9 of 27 in stage 1, 16 of 48 in stage 2), built with the clusters of D6; not kept in this cut (see D6).
      - Row sense_error; 100 draws at tt and fast_cold (make review).
-     - 30 draws at fast_cold on the schematic core: sigmas of 1.84% (stage 1) and 1.50% (stage 2), worst 3.62%. Stage 1 stays above the 1.5% aim and is listed.
+     - On the clustered core's schematic, 30 draws at fast_cold gave sigmas of 1.84% (stage 1) and 1.50% (stage 2) and a worst error of 3.62%, and 10 draws met the row (3.61%). The committed row core still misses, and the row stays listed.
    * - D3
      - The extraction merges a unit's instances into one device with one area draw.
      - medium
-     - Every instance has its own ballast and base node, so the extraction keeps it apart.
+     - Every instance with its own ballast and base node, so the extraction keeps it apart; built with D6 and not kept.
      - LVS of the drawn core; sense draws on both netlists.
-     - LVS matches the drawn core instance for instance.
+     - The clustered core's LVS matched 308 devices instance for instance. The committed core still merges each unit's instances.
    * - D4
      - make screen misses five of eleven die defects.
      - medium
@@ -288,7 +288,7 @@ The drawn core was reviewed by a CI run on a clean clone, by reading the cells, 
      - medium
      - Four clusters of 12 instances in a 2 by 2 block, each with its own common-base device and bypass at the block's inner corners, its base, X, collector and common-base base as core ports, joined in the driver through star arms of 20, 10 and 5 pH.
      - Every S-parameter and compression row with the star in the netlist; the drawn distances against the arms.
-     - Drawn distances from the block's centre of 19.6 um (bases), 7.5 um (collectors) and 3.5 um (common-base bases), within the arms.
+     - Built and drawn: DRC clean, LVS matched, drawn distances from the block's centre of 19.6 um (bases), 7.5 um (collectors) and 3.5 um (common-base bases), within the arms, and with networks retuned for its extraction every S-parameter row met at four corners (S21 13.37 dB at slow_hot). Not kept in this cut, because its extracted netlist took about three times the row core's CPU time a carrier cycle (1.5 to 1.9 against 0.53 to 0.62 s with the machine equally loaded), which by estimate would have taken the sign-off run past CI's two hours, and its settled OP1dB at slow_hot was 3.53 dBm on the schematic. The design is kept apart for the next cut, and stage2_bus stays listed.
 
 Review of the stage-bias plan
 -----------------------------
@@ -322,7 +322,7 @@ A reviewer who had no part in the plan read it with the cells and worked cases b
      - high
      - Settling count from the measured time constant, the bench's own drift gate, make steady with windows 2.08 ns apart, settled levels in the model bench only within 6 dB of its 1 dB point.
      - Row op1db; make steady; CI's wall time.
-     - Time constants of 94 (slow_hot), 158 (tt) and 267 (fast_cold) cycles on the previous cut; the CI settling count covers slow_hot, where the row is decided, and the bench withholds its figure where it does not.
+     - Time constants of 94 (slow_hot), 158 (tt) and 267 (fast_cold) cycles on the schematic core; the CI settling count of 300 covers slow_hot, where the row is decided, and the bench withholds its figure where it does not.
    * - S4
      - Typical power at OP1dB rises over 110 mW once the mean current rises with drive.
      - high
@@ -333,8 +333,8 @@ A reviewer who had no part in the plan read it with the cells and worked cases b
      - Odd modes between identical stage-2 clusters see no damping.
      - high
      - Rings of resistors between neighbouring clusters: 100 ohm between bases, 100 ohm between collectors and 10 ohm between common-base bases.
-     - Rows k_odd, b1_odd and kick_decay (benches sp_odd and kick).
-     - k of the odd two-ports at least 37.8 at four corners on the schematic; without the rings k reads -1.38 at 96.3 GHz and the kick's odd part falls only 14.6 dB.
+     - An S-parameter bench with ports between cluster bases and collectors, and a kick into one cluster's base; kept with the clustered core of D6.
+     - k of the odd two-ports at least 31.8 at four corners on the clustered core's extraction after the retune (37.8 on its schematic before); without the rings k reads -1.38 at 96.3 GHz and the kick's odd part falls only 14.6 dB in 300 ps. The committed row core has no clusters and so no such modes.
    * - S6
      - A compensation of 0.7 gains only about 1.6 dB.
      - low

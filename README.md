@@ -1,6 +1,6 @@
 # cisdrive77
 
-cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give about GAIN_TT dB of gain at typical. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so its breakdown moves toward BVCBO and the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die at DC.
+cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give about 25 dB of gain at typical. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so its breakdown moves toward BVCBO and the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die at DC.
 
 ```
                   VCC                       VCC
@@ -18,35 +18,100 @@ cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive 
                                   ATEST
 ```
 
-Stage 1 is a row of 27 npn13G2 instances and stage 2 a 2 by 2 block of four clusters of 12, every instance with a ballast of its own, so that a third of them can serve as sense devices and the extraction keeps each one's area draw apart. Each cluster has its own common-base device, and the driver joins the clusters' bases, collectors and common-base bases through short star feeds, with damping rings against their odd modes. The core pa_core (both stages, the mirror bias, both cascode-base biases and their bypass) is drawn by `layout/pa_core.py`, and every row below runs on its extraction, with capacitance only. The detector, the test multiplexer and the matching networks stay schematics. A Python model of the driver predicts its OP1dB and the detector's reading from single-block runs. Pins, operating point, curves, the model's equations and parameters, the production tester's procedure and limits, and the records too long for CI are in the [cisdrive77 datasheet](doc/datasheet.md).
+The core pa_core (both stages, the mirror bias, both cascode-base biases and their bypass) is drawn by `layout/pa_core.py`, and every row below runs on its extraction, with capacitance only. The detector, the test multiplexer and the matching networks stay schematics. A Python model of the driver predicts its OP1dB and the detector's reading from single-block runs. Pins, operating point, curves, the model's equations and parameters, the production tester's procedure and limits, and the records too long for CI are in the [cisdrive77 datasheet](doc/datasheet.md).
 
 ![pa_core layout](doc/pa_core_layout.png)
 
 ## Results
 
-The figures below come from the sign-off configuration on a clean clone of this commit, with pa_core extracted from its layout. The rows of the drive, S-parameter and start-up benches come from CI's own run (`.ci/run`, with an empty HOME and only the system folders on PATH), which was stopped after those benches so that the rest could run at once: the compress, detector, sense, model, unit, tester, odd-mode and kick benches come from `signoff sim signoff/cisdrive77.toml compress detector sense model units tester sp_odd kick -j 8` on the same clone, and the loop bench from CI's run. A mismatch row gives the worst of its 10 draws at that corner.
+Every figure in the first table comes from the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on the circuits of this commit, with pa_core extracted from its layout. CI's run on a clean clone printed the same figures as the run on the working tree. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench of the same run.
 
-RESULTS_TABLE
+| row | limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| function_tt | at least 12 dB | 24.9 |  |  |  |
+| function | at least 12 dB | 24.9 | 15.9 | 23.5 | 29.3 |
+| s21 | at least 12 dB | 25.1 | 16.3 | 23.9 | 29.7 |
+| s11 | at most -8 dB | -19.3 | -11.6 | -10.4 | -10.3 |
+| k_driver | at least 1 | 23.4 | 62.8 | 27.3 | 7.29 |
+| b1_driver | at least 0 | 0.176 | 0.243 | 0.152 | 0.121 |
+| k_stage1 | at least 1 | 3.54 | 6.19 | 4.27 | 1.49 |
+| b1_stage1 | at least 0 | 0.119 | 0.123 | 0.119 | 0.118 |
+| k_stage2 | at least 1 | 2.2 | 3.45 | 2.19 | 1.4 |
+| b1_stage2 | at least 0 | 0.16 | 0.183 | 0.142 | 0.141 |
+| bias_loop_pm | at least 45 deg | 66.4 | 82.7 | 57.4 | 47.5 |
+| startup | at most 2 % | 0 | 0 | 0 | 0 |
+| op1db | at least 6 dBm | 10.3 | 7.02 | 9.09 | 11.4 |
+| vce_peak | at most 1.5 V | 1.04 | 0.938 | 0.977 | 1.11 |
+| vcb_peak | at most 3.5 V | 2.24 | 1.8 | 1.87 | 2.64 |
+| dc_power | at most 110 mW | 105 |  |  |  |
+| psat | at least 12 dBm (stretch) | 14.3 | 11.95 | 13.2 | 14.7 |
+| pae | at least 10 % (stretch) | 14.7 |  |  |  |
+| detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
+| sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
+| model_op1db | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |
 
 | row on the extracted core | status |
 |---|---|
-ROW_STATUS
+| every row but the two below | met |
+| sense_error | missed at fast_cold (5.84%, and 6.59% on the schematic core), listed in signoff/pending with the three attempts to reduce the sense units' mismatch |
+| psat | stretch, missed at slow_hot (11.95 dBm), gates nothing |
 
-`signoff run signoff/pa_core.toml` on the same clone ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck (18 s), LVS matched (3 s), extraction with capacitance only (3 s), and s21_core of 13.37 dB at slow_hot, its worst corner (20.94, 20.24 and 26.32 dB at tt, slow_cold and fast_cold). Its planted fault (tests/faults/sense_via_high.patch) is caught by DRC. pa_core measures 342.0 by 341.0 um (0.117 mm2) and carries 2344 fF of wiring capacitance.
+The three planted circuit faults of the configuration are run by the same command: tests/faults/feed_bypass_cut.patch is caught by k_driver, tests/faults/stage2_ballast_short.patch (stage 2's ballast drawn 23 um long in place of 32 um) by dc_power, and tests/faults/sense_pulldown_on_d1.patch stays listed, because the sense row fails without it. The ballast slip reads 117.6 mW of DC power at tt against 110 mW. In one model bench run at tt on a patched copy with its layout rebuilt, outside CI, it raised stage 2's fitted gain from 26.6 to 27.3 dB and its knee sharpness from 1.36 to 1.46, and the model's OP1dB from 9.84 to 10.24 dBm.
+
+`signoff run signoff/pa_core.toml` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck (10 s), LVS matched (2 s), extraction with capacitance only (2 s), and s21_core of 16.3 dB at slow_hot, its worst corner. pa_core measures 569.6 by 155.2 um (0.088 mm2) and carries 1539 fF of wiring capacitance. Its planted fault (tests/faults/sense_via_high.patch) is caught by DRC.
+
+### Model
+
+The model bench of the same run fits the Rapp stages and the detector from single-block runs at each corner and compares them with the whole driver's 40-cycle compression (model against extracted transistors):
+
+| figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| OP1dB, model | 9.84 dBm | 7.12 dBm | 8.92 dBm | 11.76 dBm |
+| OP1dB, transistors (model bench) | 10.29 dBm | 7.04 dBm | 9.12 dBm | 11.40 dBm |
+| small-signal gain, model / transistors | 25.6 / 25.2 dB | 16.0 / 15.9 dB | 24.0 / 23.6 dB | 29.7 / 29.7 dB |
+| stage 1 back-off at the driver's OP1dB | 9.9 dB | 3.7 dB | 6.1 dB | 13.4 dB |
+| stage 2 back-off at the driver's OP1dB | 0.19 dB | 1.34 dB | 0.45 dB | 0.04 dB |
+| detector reading, model against transistors, -5 dBm to OP1dB | 2.1 mV (0.18 dB) | 1.3 mV (0.12 dB) | 3.3 mV (0.28 dB) | 5.6 mV (0.18 dB) |
+| detector floor, rms over 1 kHz to 100 GHz | 285 uV | 286 uV | 254 uV | 282 uV |
+
+Stage 2 compresses first at every corner, and stage 1 stays at least 3.7 dB below its own 1 dB point (at slow_hot). The model's records at six temperatures for each process corner (`make records`) stay within 0.80 dB of the transistors' 40-cycle OP1dB.
 
 ### Compression and the stage bias
 
-The compress bench lets each drive level settle for 350 carrier cycles before it measures 40, three of the 110-cycle bias time constant measured at slow_hot, the corner that sets the row. Each level's own record gives its time constant and its drift, and the bench withholds op1db where the settling count is under three time constants, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The time constants at tt and fast_cold are longer (about 160 and 270 cycles on the previous cut), so the sign-off run withholds op1db there, and `make steady` settles each corner for three of its own.
+The compress bench lets each drive level settle for 300 carrier cycles before it measures 40, three of the 94-cycle bias time constant measured at slow_hot, the corner that sets the row. Each level's own record gives its time constant and its drift, and the bench withholds op1db where the settling count is under three time constants, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The time constants at tt and fast_cold are longer (158 and 267 cycles on the schematic core), so the sign-off run withholds op1db there, and `make steady` settles each corner for three of its own. Run once on the schematic core at slow_hot before this cut's other changes, the settled bench read 4.84 dBm against 4.79 dBm from levels of 700 cycles.
 
-The ballasts hold each unit's mean base current under drive, so stage 2 compresses as a class-A stage of fixed mean current, and the settled OP1dB at slow_hot lies under the specification's 6 dBm. Five common-mode feeds that would let the mean current rise with drive were built and run; they are recorded with their figures in doc/failures.md, and none was kept. The best behavioural one (a gain of 20 on both stages) gained about 2.5 dB at slow_hot, and the best one in transistors 0.3 dB. The row stays listed in signoff/pending.
+SETTLED_TEXT
 
-### Runs not repeated on this cut
+The ballasts hold each unit's mean base current under drive, so stage 2 compresses as a class-A stage of fixed mean current, and the settled OP1dB at slow_hot lies under the specification's 6 dBm. Five common-mode feeds that would let the mean current rise with drive were built and run, and none was kept; they are recorded with their figures in doc/failures.md. The best behavioural one (a gain of 20 on both stages) gained about 2.5 dB at slow_hot, and the best one in transistors 0.3 dB. The row stays listed in signoff/pending.
 
-`make steady`, `make crossings`, `make schematic`, `make review`, `make records`, `make limits`, `make screen` and `make plots` were not run on this cut. The datasheet marks the sections whose figures still come from the previous cut, and signoff/pending lists them.
+Stage 2 in four clusters of single instances, each with a ballast of its own, drawn as a 2 by 2 block with star feeds and odd-mode damping, was also built, drawn and retuned until every S-parameter row met on its extraction. Its extracted netlist took about three times the row core's CPU time a carrier cycle, which would have taken the sign-off run with settled levels past CI's two hours, so it is kept apart from this cut (doc/failures.md, doc/design_review.rst).
+
+### Crossings
+
+`make crossings` ran every bench at the three crossings on the circuits of this commit, with 10 draws of the detector and sense benches.
+
+| row | limit | fast_hot_low | slow_cold_high | tt_hot_low |
+|---|---|---|---|---|
+| s21 | at least 12 dB | 28.4 | 19.4 | 21.0 |
+| s11 | at most -8 dB | -14.9 | -10.7 | -18.4 |
+| k_driver | at least 1 | 20.7 | 28.9 | 39.6 |
+| k_stage1 / k_stage2 | at least 1 | 2.41 / 2.14 | 5.66 / 2.13 | 4.61 / 2.80 |
+| bias_loop_pm | at least 45 deg | 74.5 | 58.3 | 81.1 |
+| op1db | at least 6 dBm | 10.3 | 8.82 | 9.07 |
+| vce_peak / vcb_peak | at most 1.5 / 3.5 V | 0.95 / 2.33 | 1.08 / 1.94 | 0.95 / 2.12 |
+| dc_power | at most 110 mW | 101.3 | 108.3 | 98.3 |
+| detector_error | at most 1.5 dB | 1.63 (worst of 10), missed | 1.44 (worst of 10) | 0.93 (worst of 10) |
+| sense_error | at most 5 % | 4.20 (worst of 10) | 3.94 (worst of 10) | 3.58 (worst of 10) |
+
+Every other row is met at the crossings too. The detector misses at fast_hot_low (3 of 10 draws over 1.5 dB), because V(REF) reads the die about 17 C hot there and the tap divider rises to 0.555 to 0.585, and it stays listed.
+
+### Schematic core
+
+`make schematic` runs the same benches on the schematic core at the four corners with the same seeds, and its table is in the datasheet's Performance. Every row is met there too except sense_error at fast_cold, which reads 6.59% (sample 4). The sense row therefore misses on both netlists, and it stays listed in signoff/pending with the three attempts to reduce the sense units' mismatch.
 
 ## Bench times
 
-BENCH_TIMES
+The sign-off run schedules the benches in the order of the rows, so the detector's 40 draws (about 150 s each on one thread) and then the model bench at the four corners set its length. Before the model bench's decks ran side by side, `signoff run signoff/cisdrive77.toml` took 1665 s for its rows and 157 s for its faults on 8 cores, and `make test` took 1890 s. The model bench alone takes 3.6 minutes at fast_cold with its decks side by side, and a compression level of 700 cycles takes about 4 CPU minutes at slow_hot. With the decks side by side, CI on a clean clone (only the system folders on PATH, an empty HOME) took 1320 s for the rows and 157 s for the faults of `signoff/cisdrive77.toml`, 1550 s for `make test` and 1567 s (26 minutes) in all on 8 cores.
 
 ## Commands
 
@@ -64,7 +129,7 @@ BENCH_TIMES
 | `make steady` | the compress bench at the four corners, each corner settled for three of its own bias time constants, with a second 40-cycle window 2.08 ns after the first; it fails where the two windows' OP1dB differ by more than 0.3 dB or a corner withholds its settled figure |
 | `make crossings` | every bench at the three crossings, the detector and sense with 10 draws |
 | `make schematic` | every row's bench at the four corners on the schematic core, the detector and sense with 10 draws |
-| `make review` | 100 sense draws at tt and at fast_cold, the currents of four instances of one cluster over 20 draws on the schematic, and the detector step |
+| `make review` | 100 sense draws at tt and at fast_cold, two unit currents over 20 draws on the schematic, and the detector step |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic, netgen and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages and, into a virtual environment under `build/`, the Python packages (numpy, pytest, matplotlib and klayout), then calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
@@ -82,4 +147,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `signoff/` | the two sign-off configurations, the copies of the locked limits and the list of open items |
 | `doc/` | the datasheet and its curves, the design review table, the design failures and the layout picture |
 
-The IHP SG13G2 kit has no inductor model, so every coil is the project's lumped ladder (`cells/coil.sp`) with a Q of 15 from 60 to 150 GHz. ngspice treats a node named GND as its global ground, so GND stands for the chip's ground plane, and each stage's emitter strap (E1, E2) and each common-base base wire (CB1 to CAS1, and stage 2's star from CAS2 to each cluster's CB2_k) carries its estimated inductance in `cells/cisdrive77.sp`. The reference for the cascode stage with a helper-transistor bias is K. M. Nguyen, A 77 GHz Power Amplifier in Silicon Germanium BiCMOS Technology, Master's thesis, Massachusetts Institute of Technology, 2006 (sections 3.3, 4.1 and 4.2).
+The IHP SG13G2 kit has no inductor model, so every coil is the project's lumped ladder (`cells/coil.sp`) with a Q of 15 from 60 to 150 GHz. ngspice treats a node named GND as its global ground, so GND stands for the chip's ground plane, and each stage's emitter strap (E1, E2) and each common-base base wire (CB1 to CAS1, CB2 to CAS2) carries its estimated inductance in `cells/cisdrive77.sp`. The reference for the cascode stage with a helper-transistor bias is K. M. Nguyen, A 77 GHz Power Amplifier in Silicon Germanium BiCMOS Technology, Master's thesis, Massachusetts Institute of Technology, 2006 (sections 3.3, 4.1 and 4.2).

@@ -1,6 +1,6 @@
 # cisdrive77 datasheet
 
-cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give 21 dB of gain at typical into 50 ohm. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die with DC equipment alone.
+cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give 25 dB of gain and 10 dBm of output at 1 dB of compression at typical, into 50 ohm. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die with DC equipment alone.
 
 ```
                   VCC                       VCC
@@ -18,7 +18,7 @@ cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive 
                                   ATEST
 ```
 
-The core pa_core holds both stages, the mirror bias with its sense units and both cascode-base biases with their bypass. It is drawn (342.0 by 341.0 um, 0.117 mm2) and every figure marked extracted comes from its layout as Magic extracts it, with capacitance only. The matching networks, the detector and the test multiplexer are schematics.
+The core pa_core holds both stages, the mirror bias with its sense units and both cascode-base biases with their bypass. It is drawn (0.088 mm2) and every figure marked extracted comes from its layout as Magic extracts it, with capacitance only. The matching networks, the detector and the test multiplexer are schematics.
 
 ![pa_core layout](pa_core_layout.png)
 
@@ -43,7 +43,7 @@ The core pa_core holds both stages, the mirror bias with its sense units and bot
 | stage 2 current | 24.08 mA | 23.90 mA | 24.05 mA | 24.34 mA |
 | supply power, zero drive to OP1dB, largest | 104.6 mW | 93.7 mW | 95.5 mW | 116.9 mW |
 
-The stage currents are read at the collector feeds at the lowest level (-30 dBm), and the power includes the reference, from the compress bench of the sign-off run (extracted core). The specification holds DC power at typical (at most 110 mW), and the fast_cold figure is given for the supply's design. The typical figure meets the specification but lies above the 98 mW that the architecture budgets at OP1dB. Stage 1 has 27 npn13G2 Nx=1 instances (18 main, 9 sense), each with a ballast and an RF capacitor of its own, two common-base devices of Nx=8 and two dump cascodes of Nx=1. Stage 2 has four clusters of 12 such instances (8 main, 4 sense), each cluster with one common-base device of Nx=6 and one dump cascode of Nx=2, drawn as a 2 by 2 block. The common-emitter collectors sit at 0.9 V, held by the cascode-base biases.
+The stage currents are read at the collector feeds at the lowest level (-30 dBm), and the power includes the reference, from the compress bench of the sign-off run (extracted core). The specification holds DC power at typical (at most 110 mW), and the fast_cold figure is given for the supply's design. The typical figure meets the specification but lies above the 98 mW that the architecture budgets at OP1dB. Stage 1 has 9 units of three npn13G2 Nx=1 instances (7 main, 2 sense) and two common-base devices of Nx=8. Stage 2 has 24 units of two instances (20 main, 4 sense) and three common-base devices of Nx=10. The common-emitter collectors sit at 0.9 V, held by the cascode-base biases.
 
 The supply currents at zero drive with every enable low come from the tester bench on the extracted core (`make limits`, nominal dies). The rest is what the two stages do not draw: the mirror's reference and helpers, both cascode-base biases and the detector.
 
@@ -88,8 +88,6 @@ From the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that 
 
 ### Schematic core
 
-These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
-
 From `make schematic`, the same benches with `--schematic` and the same seeds. The detector bench at fast_cold and the model bench at fast_cold were run again after their top and bottom levels were widened, because the schematic core's 31.8 dB of gain at fast_cold left four detector draws short of 1 dB of compression and the model bench's lowest level above -5 dBm of output (`signoff sim signoff/cisdrive77.toml detector --corner fast_cold --schematic --samples 10` and the same for `model`).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
@@ -119,7 +117,7 @@ The model's OP1dB against the transistors' at each corner is in Model, and its r
 
 ### Steady drive
 
-The table below comes from the previous cut's 40-cycle row and its levels of 700 cycles. The compress bench now settles each level before it measures; see the README's Compression and the stage bias.
+The table below comes from the 40-cycle row of the previous sign-off run and its levels of 700 cycles. The compress bench now lets each level settle at its drive before it measures 40 cycles, so the op1db row reads the settled figure; see the README's Compression and the stage bias for its figures.
 
 The op1db row starts each 40-cycle level at the quiescent point, while the unit ballasts take 1 to 2 ns (80 to 150 carrier cycles) to settle under drive. Levels of 700 cycles on the extracted core (`make steady`, all eight levels at the four corners) give a lower OP1dB, because each unit's ballast returns the mean stage current to its quiescent value under steady drive.
 
@@ -133,8 +131,6 @@ The op1db row starts each 40-cycle level at the quiescent point, while the unit 
 The steady OP1dB at slow_hot (3.96 dBm) is below the specification's 6 dBm. The op1db row, which reads 40-cycle levels, does not show this, and the gap is listed in the project's open items. Three long levels still drift by 0.020 to 0.029 dB over their last 100 cycles, at or just over the 0.02 dB that `make steady` takes as settled, so the target ended with its failure status, and those figures may fall by a few hundredths of a dB more.
 
 ### Crossings
-
-These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
 
 From `make crossings` on the extracted core, every bench once and the detector and sense benches with 10 draws.
 
@@ -161,7 +157,7 @@ The detector misses at fast_hot_low, where 3 of the 10 draws exceed 1.5 dB. V(RE
 
 ![compression](compression.png)
 
-Output power and transducer gain at 77 GHz against the available power at RFIN, with each corner's OP1dB marked, from the compress bench at the four corners on the extracted core of the previous cut (`make plots`), whose levels lasted 40 carrier cycles from the quiescent point and so overstate compression under steady drive. `make plots` was not run again on this cut.
+Output power and transducer gain at 77 GHz against the available power at RFIN, with each corner's OP1dB marked, from the compress bench at the four corners on the extracted core (`make plots`), run before the bench settled its levels, so each level lasted 40 carrier cycles from the quiescent point and the curves overstate compression under steady drive (see Steady drive). `make plots` was not run again with the settled bench.
 
 ![S-parameters](sparameters.png)
 
@@ -207,8 +203,6 @@ m is the collector's amplitude per volt at RFOUT, from the lowest level of stage
 
 ### Model against the transistors
 
-These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
-
 From the model bench of the sign-off run `signoff run signoff/cisdrive77.toml` on the extracted core. The transistors' OP1dB is the same bench's own 40-cycle sweep of the whole driver, with twelve levels from -40 to +4 dBm run in two parts side by side, and the model's is read from its continuous curve.
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
@@ -234,8 +228,6 @@ Stage 2 sets the driver's OP1dB at every corner. Stage 1 is backed off by at lea
 The fitted parameters at each corner are in Records.
 
 ## Production test
-
-These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
 
 The DC screen rejects a die whose bias, sense units, detector or test multiplexer is broken, with DC equipment alone and no RF source. It reads the supply current, the IREF pin voltage, the two sense currents and the detector's two outputs through ATEST, one at a time. It measures neither gain nor output power nor the detector's response to RF. Every figure here comes from the tester bench (`benches/tester.sp`, the bench `tester` of the sign-off configuration) in ngspice with the kit's models, which applies exactly the procedure below with the same sources and loads. None comes from a tester or a die.
 
@@ -363,8 +355,6 @@ Six of the eleven defects are rejected. The five misses, and why:
 A short across the sense-1 gate is caught at sense 2 (both sense units on ATEST), not at sense 1, whose reading it leaves unchanged.
 
 ## Records
-
-These figures come from the previous cut, before stage 2 was drawn as clusters of single instances and the matching networks were retuned for the extracted core; the runs that make them were not repeated on this cut, and they stay listed in signoff/pending.
 
 These records take too long for CI. `make records` runs the model bench at six temperatures from -40 to 125 C at each of three process corners (typical at 2.5 V, ss with wcs passives at 2.375 V, ff with bcs passives at 2.625 V), fits the model at each, and writes the tables below. slow_hot, slow_cold and fast_cold are points of these sweeps. The transistors' checks are the same bench's own 40-cycle runs and the long levels of `make steady`.
 

@@ -118,6 +118,10 @@ With the core drawn as a 2 by 2 block of clusters, the driver's S21 at slow_hot 
 
 The clusters' 4.45 um RF capacitors at a 6.0 um pitch leave 0.35 um between their Metal5 plates, so no riser can leave a cluster between its instances. The sense, dump-base and bypass-ground risers leave at the clusters' ends, the bypass plates reach the outer end on a Metal5 strip over the instance row, and risers and their landings keep a pitch of 4.5 um, because a 2.4 um TopMetal2 riser beside another needs 4.4 um (41 TM2.b hits at 4.0 um).
 
+## Clustered core too slow for the sign-off run
+
+Stage 2 in four clusters of single instances, drawn as a 2 by 2 block with star feeds, met every S-parameter row on its extraction once the networks were retuned, but with the same settled compression levels its extracted netlist took 10 to 13 minutes for the first level of 390 cycles, about 1.5 to 1.9 s a carrier cycle, against 3.0 to 3.5 minutes for the row core's first level of 340 cycles (0.53 to 0.62 s a cycle) with the machine equally loaded, about three times as long, and the detector's draws ran alike. The settled compression, detector and model benches would then have taken the sign-off run past CI's two hours, so the clustered core is kept apart from this cut. Its settled OP1dB at slow_hot was 3.53 dBm on the schematic core, under the row core's 4.84 dBm.
+
 ## Carrier in the detector bias
 
 Without a bypass on the detector's base-bias stack, the carrier reached the stack through the base feed resistors and pulled REF down by 60 mV, which the tester's law reads as a temperature change. A 1 pF bypass now sits on the stack.
