@@ -2,9 +2,10 @@ cisdrive77 compression sweep at 77 GHz, levels settled at their drive
 .include ../cells/cisdrive77.sp
 
 * settle covers three bias time constants at slow_hot, the corner that decides the row (94 cycles on the
-* schematic core); the post script checks it against each run's own levels and withholds op1db at a
-* corner whose time constant is longer, because three of fast_cold's would almost triple its time
-.param f0=77e9 settle=300 window=40 tail=0
+* schematic core, 101 on the extracted one); the post script checks it against each run's own levels and
+* withholds op1db at a corner whose time constant is longer, because three of fast_cold's would almost
+* triple its time
+.param f0=77e9 settle=330 window=40 tail=0
 .csparam settle={settle}
 .csparam window={window}
 .csparam tail={tail}

@@ -322,7 +322,7 @@ A reviewer who had no part in the plan read it with the cells and worked cases b
      - high
      - Settling count from the measured time constant, the bench's own drift gate, make steady with windows 2.08 ns apart, settled levels in the model bench only within 6 dB of its 1 dB point.
      - Row op1db; make steady; CI's wall time.
-     - Time constants of 94 (slow_hot), 158 (tt) and 267 (fast_cold) cycles on the schematic core; the CI settling count of 300 covers slow_hot, where the row is decided, and the bench withholds its figure where it does not.
+     - Time constants of 94 (slow_hot), 158 (tt) and 267 (fast_cold) cycles on the schematic core; the settling count of 330 covers slow_hot (101 cycles on the extracted core), where the row is decided, and the bench withholds its figure where it does not; a first run at 300 cycles withheld slow_hot too (3.99 dBm settled).
    * - S4
      - Typical power at OP1dB rises over 110 mW once the mean current rises with drive.
      - high

@@ -24,7 +24,7 @@ The core pa_core (both stages, the mirror bias, both cascode-base biases and the
 
 ## Results
 
-Every figure in the first table comes from the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on the circuits of this commit, with pa_core extracted from its layout. CI's run on a clean clone printed the same figures as the run on the working tree. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench of the same run.
+The circuits of this commit are those of the previous commit's sign-off run, so every row but the compression rows comes from that run's `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone, with pa_core extracted from its layout. The compression rows come from `signoff sim signoff/cisdrive77.toml compress -j 4` on a clean clone of this commit, with the settled levels; the bench withholds op1db at the corners whose bias time constant is longer than its settling count allows. model_op1db gives the 40-cycle figures of the previous run, because the model bench with settled levels did not finish within this session, and the whole sign-off run with settled levels was not made in it. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -40,11 +40,11 @@ Every figure in the first table comes from the whole sign-off run `signoff run s
 | b1_stage2 | at least 0 | 0.16 | 0.183 | 0.142 | 0.141 |
 | bias_loop_pm | at least 45 deg | 66.4 | 82.7 | 57.4 | 47.5 |
 | startup | at most 2 % | 0 | 0 | 0 | 0 |
-| op1db | at least 6 dBm | 10.3 | 7.02 | 9.09 | 11.4 |
-| vce_peak | at most 1.5 V | 1.04 | 0.938 | 0.977 | 1.11 |
-| vcb_peak | at most 3.5 V | 2.24 | 1.8 | 1.87 | 2.64 |
-| dc_power | at most 110 mW | 105 |  |  |  |
-| psat | at least 12 dBm (stretch) | 14.3 | 11.95 | 13.2 | 14.7 |
+| op1db | at least 6 dBm | withheld (7.19) | withheld (3.99) | not finished | not finished |
+| vce_peak | at most 1.5 V | 0.999 | 0.904 | not finished | not finished |
+| vcb_peak | at most 3.5 V | 1.82 | 1.48 | not finished | not finished |
+| dc_power | at most 110 mW | 93.5 |  |  |  |
+| psat | at least 12 dBm (stretch) | 12.84 | 8.65 | not finished | not finished |
 | pae | at least 10 % (stretch) | 14.7 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
@@ -52,11 +52,14 @@ Every figure in the first table comes from the whole sign-off run `signoff run s
 
 | row on the extracted core | status |
 |---|---|
-| every row but the two below | met |
+| every row but the three below | met |
+| op1db | withheld at tt and slow_hot in the settled run of 300 cycles, whose bias time constants (176 and 101 cycles) were longer than a third of it; the settled figures were 7.19 and 3.99 dBm, and slow_hot misses the specification's 6 dBm. The deck now settles for 330 cycles. Listed in signoff/pending with the five attempts at a common-mode feed |
 | sense_error | missed at fast_cold (5.84%, and 6.59% on the schematic core), listed in signoff/pending with the three attempts to reduce the sense units' mismatch |
-| psat | stretch, missed at slow_hot (11.95 dBm), gates nothing |
+| psat | stretch, missed at slow_hot (8.65 dBm settled), gates nothing |
 
-The three planted circuit faults of the configuration are run by the same command: tests/faults/feed_bypass_cut.patch is caught by k_driver, tests/faults/stage2_ballast_short.patch (stage 2's ballast drawn 23 um long in place of 32 um) by dc_power, and tests/faults/sense_pulldown_on_d1.patch stays listed, because the sense row fails without it. The ballast slip reads 117.6 mW of DC power at tt against 110 mW. In one model bench run at tt on a patched copy with its layout rebuilt, outside CI, it raised stage 2's fitted gain from 26.6 to 27.3 dB and its knee sharpness from 1.36 to 1.46, and the model's OP1dB from 9.84 to 10.24 dBm.
+The compress runs at slow_cold and fast_cold did not finish within this session, so their figures are not given.
+
+The three planted circuit faults of the configuration are run by the same command: tests/faults/feed_bypass_cut.patch is caught by k_driver, tests/faults/stage2_ballast_short.patch (stage 2's ballast drawn 12 um long in place of 32 um, which runs the stage near 44 mA at tt) by dc_power, and tests/faults/sense_pulldown_on_d1.patch stays listed, because the sense row fails without it. On a patched copy with its layout rebuilt, the settled compress bench at tt read 143.3 mW against 110 mW. The slip was 23 um before the levels settled, which read 117.6 mW with 40-cycle levels, and in one model bench run at tt with that slip stage 2's fitted gain rose from 26.6 to 27.3 dB and the model's OP1dB from 9.84 to 10.24 dBm; the model bench was not run on the 12 um slip.
 
 `signoff run signoff/pa_core.toml` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck (10 s), LVS matched (2 s), extraction with capacitance only (2 s), and s21_core of 16.3 dB at slow_hot, its worst corner. pa_core measures 569.6 by 155.2 um (0.088 mm2) and carries 1539 fF of wiring capacitance. Its planted fault (tests/faults/sense_via_high.patch) is caught by DRC.
 
@@ -78,9 +81,9 @@ Stage 2 compresses first at every corner, and stage 1 stays at least 3.7 dB belo
 
 ### Compression and the stage bias
 
-The compress bench lets each drive level settle for 300 carrier cycles before it measures 40, three of the 94-cycle bias time constant measured at slow_hot, the corner that sets the row. Each level's own record gives its time constant and its drift, and the bench withholds op1db where the settling count is under three time constants, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The time constants at tt and fast_cold are longer (158 and 267 cycles on the schematic core), so the sign-off run withholds op1db there, and `make steady` settles each corner for three of its own. Run once on the schematic core at slow_hot before this cut's other changes, the settled bench read 4.84 dBm against 4.79 dBm from levels of 700 cycles.
+The compress bench lets each drive level settle for 330 carrier cycles before it measures 40, a little over three of the bias time constant measured at slow_hot (94 cycles on the schematic core, 101 on the extracted one), the corner that sets the row. Each level's own record gives its time constant and its drift, and the bench withholds op1db where the settling count is under three time constants, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The time constants at tt and fast_cold are longer (158 and 267 cycles on the schematic core), so the sign-off run withholds op1db there, and `make steady` settles each corner for three of its own. Run once on the schematic core at slow_hot before this cut's other changes, the settled bench read 4.84 dBm against 4.79 dBm from levels of 700 cycles.
 
-SETTLED_TEXT
+On the extracted core at 300 cycles, the settled OP1dB was 3.99 dBm at slow_hot and 7.19 dBm at tt, with the supply power at OP1dB at 93.5 mW at tt; the bench withheld both, because their bias time constants of 101 and 176 cycles were longer than a third of the settling count, and the deck now settles for 330 cycles. The 700-cycle levels of the previous sign-off run read 3.96 and 6.89 dBm at the same corners.
 
 The ballasts hold each unit's mean base current under drive, so stage 2 compresses as a class-A stage of fixed mean current, and the settled OP1dB at slow_hot lies under the specification's 6 dBm. Five common-mode feeds that would let the mean current rise with drive were built and run, and none was kept; they are recorded with their figures in doc/failures.md. The best behavioural one (a gain of 20 on both stages) gained about 2.5 dB at slow_hot, and the best one in transistors 0.3 dB. The row stays listed in signoff/pending.
 
@@ -111,7 +114,7 @@ Every other row is met at the crossings too. The detector misses at fast_hot_low
 
 ## Bench times
 
-The sign-off run schedules the benches in the order of the rows, so the detector's 40 draws (about 150 s each on one thread) and then the model bench at the four corners set its length. Before the model bench's decks ran side by side, `signoff run signoff/cisdrive77.toml` took 1665 s for its rows and 157 s for its faults on 8 cores, and `make test` took 1890 s. The model bench alone takes 3.6 minutes at fast_cold with its decks side by side, and a compression level of 700 cycles takes about 4 CPU minutes at slow_hot. With the decks side by side, CI on a clean clone (only the system folders on PATH, an empty HOME) took 1320 s for the rows and 157 s for the faults of `signoff/cisdrive77.toml`, 1550 s for `make test` and 1567 s (26 minutes) in all on 8 cores.
+The previous sign-off run, with 40-cycle levels, took 1320 s for the rows and 157 s for the faults of `signoff/cisdrive77.toml` on 8 cores, and CI 26 minutes in all. With settled levels the compress bench runs 340 cycles a level, and with 300 cycles its runs at tt and slow_hot took 40 and 42 minutes on 8 cores shared with the model bench and a fault run; the model bench's settled levels and the dc_power fault's compress run add to the sign-off run, which was not timed in this session.
 
 ## Commands
 

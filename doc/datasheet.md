@@ -43,7 +43,7 @@ The core pa_core holds both stages, the mirror bias with its sense units and bot
 | stage 2 current | 24.08 mA | 23.90 mA | 24.05 mA | 24.34 mA |
 | supply power, zero drive to OP1dB, largest | 104.6 mW | 93.7 mW | 95.5 mW | 116.9 mW |
 
-The stage currents are read at the collector feeds at the lowest level (-30 dBm), and the power includes the reference, from the compress bench of the sign-off run (extracted core). The specification holds DC power at typical (at most 110 mW), and the fast_cold figure is given for the supply's design. The typical figure meets the specification but lies above the 98 mW that the architecture budgets at OP1dB. Stage 1 has 9 units of three npn13G2 Nx=1 instances (7 main, 2 sense) and two common-base devices of Nx=8. Stage 2 has 24 units of two instances (20 main, 4 sense) and three common-base devices of Nx=10. The common-emitter collectors sit at 0.9 V, held by the cascode-base biases.
+The stage currents are read at the collector feeds at the lowest level (-30 dBm), and the power includes the reference, from the compress bench of the sign-off run (extracted core). The specification holds DC power at typical (at most 110 mW), and the fast_cold figure is given for the supply's design. The typical figure meets the specification but lies above the 98 mW that the architecture budgets at OP1dB; these figures come from the 40-cycle levels of the previous sign-off run. Stage 1 has 9 units of three npn13G2 Nx=1 instances (7 main, 2 sense) and two common-base devices of Nx=8. Stage 2 has 24 units of two instances (20 main, 4 sense) and three common-base devices of Nx=10. The common-emitter collectors sit at 0.9 V, held by the cascode-base biases.
 
 The supply currents at zero drive with every enable low come from the tester bench on the extracted core (`make limits`, nominal dies). The rest is what the two stages do not draw: the mirror's reference and helpers, both cascode-base biases and the detector.
 
@@ -60,7 +60,7 @@ Every row of the specification, with its limit, at each corner on the extracted 
 
 ### Extracted core
 
-From the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes), with pa_core extracted from its layout.
+From the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) of the previous commit, with pa_core extracted from its layout; the circuits are unchanged. The compression rows come from `signoff sim signoff/cisdrive77.toml compress -j 4` with the settled levels on a clean clone of this commit, where the bench withholds op1db at the corners whose bias time constant is longer than its settling count allows. model_op1db was not run with the settled levels; with 40-cycle levels it read 0.449, 0.0825, 0.197 and 0.361 dB.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -76,11 +76,11 @@ From the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that 
 | b1_stage2 | at least 0 | 0.16 | 0.183 | 0.142 | 0.141 |
 | bias_loop_pm | at least 45 deg | 66.4 | 82.7 | 57.4 | 47.5 |
 | startup | at most 2 % | 0 | 0 | 0 | 0 |
-| op1db | at least 6 dBm | 10.3 | 7.02 | 9.09 | 11.4 |
-| vce_peak | at most 1.5 V | 1.04 | 0.938 | 0.977 | 1.11 |
-| vcb_peak | at most 3.5 V | 2.24 | 1.8 | 1.87 | 2.64 |
-| dc_power | at most 110 mW | 105 |  |  |  |
-| psat | at least 12 dBm (stretch) | 14.3 | 11.95 | 13.2 | 14.7 |
+| op1db | at least 6 dBm | withheld (7.19) | withheld (3.99) | not finished | not finished |
+| vce_peak | at most 1.5 V | 0.999 | 0.904 | not finished | not finished |
+| vcb_peak | at most 3.5 V | 1.82 | 1.48 | not finished | not finished |
+| dc_power | at most 110 mW | 93.5 |  |  |  |
+| psat | at least 12 dBm (stretch) | 12.84 | 8.65 | not finished | not finished |
 | pae | at least 10 % (stretch) | 14.7 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
