@@ -65,6 +65,8 @@ The three planted circuit faults of the configuration are run by the same comman
 
 ### Model
 
+These figures come from the previous sign-off run, whose model bench and compress bench used 40-cycle levels.
+
 The model bench of the same run fits the Rapp stages and the detector from single-block runs at each corner and compares them with the whole driver's 40-cycle compression (model against extracted transistors):
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
@@ -91,7 +93,7 @@ Stage 2 in four clusters of single instances, each with a ballast of its own, dr
 
 ### Crossings
 
-`make crossings` ran every bench at the three crossings on the circuits of this commit, with 10 draws of the detector and sense benches.
+`make crossings` ran every bench at the three crossings on the circuits of this commit before the compress bench settled its levels, so its op1db, vce_peak, vcb_peak and dc_power figures are 40-cycle ones, with 10 draws of the detector and sense benches.
 
 | row | limit | fast_hot_low | slow_cold_high | tt_hot_low |
 |---|---|---|---|---|
