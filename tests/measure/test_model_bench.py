@@ -145,19 +145,15 @@ def test_settled_levels_join_short_ones(tmp_path):
     assert pout == pytest.approx(expected, abs=0.01)
 
 
-def test_level_shorter_than_its_log_fails(tmp_path):
+@pytest.mark.parametrize("run, old, new, complaint", [
+    ("driver_high", "level_cycles = 40", "level_cycles = 500", "driver_high_1.txt"),
+    ("driver_low", "level_cycles = 40\n", "", "level lengths"),
+], ids=["level shorter than its log", "missing level length"])
+def test_damaged_level_log_fails(tmp_path, run, old, new, complaint):
     driver_runs(tmp_path, [-40, -34, -30, -26], [-11, -8, -5, -1, 4])
-    log = tmp_path / "driver_high" / "driver_high.log"
-    log.write_text(log.read_text().replace("level_cycles = 40", "level_cycles = 500", 1))
-    with pytest.raises(model_bench.BenchError, match="driver_high_1.txt"):
-        model_bench.transistors(tmp_path)
-
-
-def test_missing_level_length_fails(tmp_path):
-    driver_runs(tmp_path, [-40, -34, -30, -26], [-11, -8, -5, -1, 4])
-    log = tmp_path / "driver_low" / "driver_low.log"
-    log.write_text(log.read_text().replace("level_cycles = 40\n", "", 1))
-    with pytest.raises(model_bench.BenchError, match="level lengths"):
+    log = tmp_path / run / f"{run}.log"
+    log.write_text(log.read_text().replace(old, new, 1))
+    with pytest.raises(model_bench.BenchError, match=complaint):
         model_bench.transistors(tmp_path)
 
 
