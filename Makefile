@@ -44,18 +44,15 @@ review:
 	$(SIGNOFF) sim $(CONFIG) detector --corner tt --samples 0 --out build/review/detector
 	$(PYTHON) -m measure.detector_bench --trace build/review/detector/spec/detector/tt
 
-# settled levels run on by a tail, so that a second window of 40 cycles starts 2.08 ns after the first
+# settled levels run on by a tail, so that a second window of 40 cycles starts 2.08 ns after the first,
 # and the four corners run at once (STEADY_FLAGS=--schematic for the schematic core)
-# each corner settles for three of its own time constants (about 160 cycles at tt and 270 at fast_cold
-# on the previous cut), where CI's sign-off run settles for slow_hot's
 STEADY_CORNERS := tt slow_hot slow_cold fast_cold
 STEADY_TAIL := 200
 STEADY_FLAGS ?=
 steady: gds
 	@status=0; for corner in $(STEADY_CORNERS); do \
-		case $$corner in tt) settle=480;; fast_cold) settle=840;; *) settle=350;; esac; \
 		rm -rf build/steady/long/$$corner; \
-		$(SIGNOFF) sim $(CONFIG) compress --corner $$corner $(STEADY_FLAGS) --at tail=$(STEADY_TAIL) --at settle=$$settle \
+		$(SIGNOFF) sim $(CONFIG) compress --corner $$corner $(STEADY_FLAGS) --at tail=$(STEADY_TAIL) \
 			--out build/steady/long/$$corner > build/steady-$$corner.log 2>&1 & \
 	done; wait; \
 	$(PYTHON) review/steady.py build/steady $(STEADY_CORNERS) || status=1; \

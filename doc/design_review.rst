@@ -320,9 +320,9 @@ A reviewer who had no part in the plan read it with the cells and worked cases b
    * - S3
      - Settled levels cost CPU time, and a short gate misses a slow tail.
      - high
-     - Settling count from the measured time constant, the bench's own drift gate, make steady with windows 2.08 ns apart, settled levels in the model bench only within 6 dB of its 1 dB point.
+     - Each level settles until its stage currents show 3.3 of their own time constants, the bench's own drift gate and time-constant check, make steady with windows 2.08 ns apart, settled levels in the model bench only within 6 dB of its 1 dB point. The levels run as decks side by side and the long transients use KLU, because a fixed 330 cycles a level, one level after another, took the sign-off run past CI's two hours.
      - Row op1db; make steady; CI's wall time.
-     - Time constants of 94 (slow_hot), 158 (tt) and 267 (fast_cold) cycles on the schematic core; the settling count of 330 covers slow_hot (101 cycles on the extracted core), where the row is decided, and the bench withholds its figure where it does not; a first run at 300 cycles withheld slow_hot too (3.99 dBm settled).
+     - The levels settled for 340 to 360 cycles at slow_hot, 540 to 580 at tt, 600 to 740 at slow_cold and 940 to 960 at fast_cold on the extracted core. At slow_hot the settled OP1dB was 3.98 dBm and make steady's second window 3.95 dBm. CI's wall time is in the README.
    * - S4
      - Typical power at OP1dB rises over 110 mW once the mean current rises with drive.
      - high

@@ -17,6 +17,8 @@ DRIFT_DB = 0.05
 # a stage current that moves less than this over a level shows no time constant
 MOVED_PCT = 1.0
 SAMPLES_PER_CYCLE = 128
+# where a deck stops a level at its count, the record runs on by less than a step
+OVERRUN_CYCLES = 0.05
 
 
 def window(level_cycles):
@@ -155,14 +157,21 @@ def measure_level(path, f0, rload, cycles):
 
 
 def settle_level(path, f0, rload, settle, window_cycles, tail):
-    """The settled window of one level, each stage's time constant, and the late window where there is a tail."""
+    """The settled window of one level, each stage's time constant, and the late window where there is a tail.
+
+    A level's record may run on past its count by less than a step, where the deck stopped it, and
+    is cut at the count.
+    """
     data = read(path, VECTORS)
     total = settle + window_cycles + tail
-    if abs(data["time"][-1] * f0 - total) > 1e-3:
-        raise WrdataError(f"{path}: record of {data['time'][-1] * f0:.2f} cycles, the level is {total}")
+    length = data["time"][-1] * f0
+    if length < total - 1e-3 or length > total + OVERRUN_CYCLES:
+        raise WrdataError(f"{path}: record of {length:.2f} cycles, the level is {total}")
+    data = clip(data, total / f0)
 
     settled = clip(data, (settle + window_cycles) / f0) if tail else data
     level = window_figures(settled, f0, rload, window_cycles)
+    level["settle_cycles"] = settle
     for stage, name in enumerate(CURRENTS, start=1):
         means = cycle_means(data["time"], data[name], f0, 0.0, settle + window_cycles)
         final = means[-window_cycles:].mean()
@@ -202,54 +211,78 @@ def worst(values):
     return float(values[place]), place
 
 
-def unsettled(pavs_dbm, levels, index, settle):
-    """Why the levels up to OP1dB are not settled, and the time constant that they show."""
+def unsettled(pavs_dbm, levels, index, settle=None):
+    """Why the levels up to OP1dB are not settled, and the time constant that they show.
+
+    Each level is held to its own settling count, or to settle where a level carries none.
+    """
     reasons = []
-    taus = [max(level["tau1_cycles"], level["tau2_cycles"]) for level in levels[: index + 1]]
-    tau, place = worst(taus)
-    if settle < SETTLE_TAUS * tau:
-        reasons.append(f"settle of {settle} cycles is under {SETTLE_TAUS:g} time constants of "
+    up_to = levels[: index + 1]
+    counts = [level.get("settle_cycles", settle) for level in up_to]
+    if any(count is None for count in counts):
+        raise ValueError("a level carries no settling count and none is given")
+    shortfalls = [max(level["tau1_cycles"], level["tau2_cycles"]) - count / SETTLE_TAUS
+                  for level, count in zip(up_to, counts)]
+    place = int(np.argmax(shortfalls))
+    tau = max(up_to[place]["tau1_cycles"], up_to[place]["tau2_cycles"])
+    if shortfalls[place] > 0:
+        reasons.append(f"settle of {counts[place]} cycles is under {SETTLE_TAUS:g} time constants of "
                        f"{tau:.1f} cycles ({pavs_dbm[place]:g} dBm)")
+    else:
+        tau, _ = worst([max(level["tau1_cycles"], level["tau2_cycles"]) for level in up_to])
     for stage in (1, 2):
-        drift, place = worst([level[f"drift{stage}_pct"] for level in levels[: index + 1]])
+        drift, place = worst([level[f"drift{stage}_pct"] for level in up_to])
         if drift > DRIFT_PCT:
             reasons.append(f"stage {stage} current drifts {drift:.2f}% at {pavs_dbm[place]:g} dBm")
-    drift, place = worst([level["drift_db"] for level in levels[: index + 1]])
+    drift, place = worst([level["drift_db"] for level in up_to])
     if drift > DRIFT_DB:
         reasons.append(f"output drifts {drift:.3f} dB at {pavs_dbm[place]:g} dBm")
     return reasons, tau
 
 
-def figures(folder, complaints=sys.stderr):
-    log = folder / "run.log"
-    f0 = logged_once(log, "f0_hz")
-    rload = logged_once(log, "rload_ohm")
-    counts = {}
-    for name in ("settle", "window", "tail", "level"):
+def counts(log):
+    """Window and tail, logged once, and each level's drive and settling count, checked against its length."""
+    once = {}
+    for name in ("window", "tail"):
         value = logged_once(log, f"{name}_cycles")
         if value < 0 or int(value) != value:
             raise WrdataError(f"{log}: {name}_cycles = {value} is no whole number of cycles")
-        counts[name] = int(value)
-    settle, window_cycles, tail = counts["settle"], counts["window"], counts["tail"]
-    if counts["level"] != settle + window_cycles + tail:
-        raise WrdataError(f"{log}: a level of {counts['level']} cycles is not its settle, window and tail")
+        once[name] = int(value)
+    window_cycles, tail = once["window"], once["tail"]
     if window_cycles < 4 or window_cycles % 2:
         raise WrdataError(f"{log}: a window of {window_cycles} cycles has no two equal halves")
     if tail and tail < window_cycles:
         raise WrdataError(f"{log}: a tail of {tail} cycles holds no second window of {window_cycles}")
 
     pavs_dbm = np.array(logged(log, "pavs_dbm"))
+    settles, lengths = logged(log, "settle_cycles"), logged(log, "level_cycles")
     if pavs_dbm.size < 2:
         raise WrdataError(f"{log}: {pavs_dbm.size} drive level(s) logged, need at least two")
+    if not len(settles) == len(lengths) == pavs_dbm.size:
+        raise WrdataError(f"{log}: {pavs_dbm.size} levels logged with {len(settles)} settling counts "
+                          f"and {len(lengths)} lengths")
+    for settle, length in zip(settles, lengths):
+        if settle < 0 or int(settle) != settle:
+            raise WrdataError(f"{log}: settle_cycles = {settle} is no whole number of cycles")
+        if length != settle + window_cycles + tail:
+            raise WrdataError(f"{log}: a level of {length:g} cycles is not its settle, window and tail")
+    return pavs_dbm, [int(settle) for settle in settles], window_cycles, tail
+
+
+def figures(folder, log=None, complaints=sys.stderr):
+    log = log or folder / "run.log"
+    f0 = logged_once(log, "f0_hz")
+    rload = logged_once(log, "rload_ohm")
+    pavs_dbm, settles, window_cycles, tail = counts(log)
     count = pavs_dbm.size
     extra = folder / f"compress{count + 1}.txt"
     if extra.exists():
         raise WrdataError(f"{extra} exists but only {count} levels are logged")
     levels = [settle_level(folder / f"compress{k}.txt", f0, rload, settle, window_cycles, tail)
-              for k in range(1, count + 1)]
+              for k, settle in enumerate(settles, start=1)]
 
     results, index = sweep(pavs_dbm, levels)
-    reasons, tau = unsettled(pavs_dbm, levels, index, settle)
+    reasons, tau = unsettled(pavs_dbm, levels, index)
     if reasons:
         del results["op1db_dbm"]
         for reason in reasons:
@@ -261,6 +294,7 @@ def figures(folder, complaints=sys.stderr):
         "vcb_peak_v": max(level["vcb_v"] for level in up_to),
         "idle_stage1_ma": 1e3 * levels[0]["ic1_a"],
         "idle_stage2_ma": 1e3 * levels[0]["ic2_a"],
+        "settle_longest_cycles": max(level["settle_cycles"] for level in up_to),
         "bias_tau_cycles": tau,
         "bias_tau_ns": 1e9 * tau / f0,
         "drift_stage1_pct": worst([level["drift1_pct"] for level in up_to])[0],

@@ -2,16 +2,16 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import compression
-from measure.compress_bench import window
+from measure.compress_bench import OVERRUN_CYCLES, clip, window
 from measure.detector_law import Law
+from measure.levels import LevelError, level_folder, merge, split
+from measure.levels import run as run_levels
 from measure.wrdata import WrdataError, environment_path, logged, logged_once, read
 from model.detector import Detector, fit_slope
 from model.follower import thermal_voltage
@@ -23,12 +23,17 @@ DECKS = ROOT / "benches" / "model"
 # the whole driver's sweep is split in two so that its slow levels near compression run beside the rest
 RUNS = ("driver_high", "driver_low", "stage2", "stage1", "detector", "noise")
 DRIVER_RUNS = ("driver_low", "driver_high")
-# sweeps whose levels near compression settle at their drive first, and the drive that each logs
-SWEEPS = {"driver_low": "pavs_dbm", "driver_high": "pavs_dbm", "stage1": "pavs_dbm", "stage2": "emf_v"}
+# sweeps whose levels near compression settle at their drive as the compress bench's do, where their stage
+# currents are, and the drive that each logs
+SWEEPS = {"driver_low": ("xdut.xdrv.", "pavs_dbm"), "driver_high": ("xdut.xdrv.", "pavs_dbm"),
+          "stage1": ("xdut.", "pavs_dbm"), "stage2": ("xdut.", "emf_v")}
 # levels from this far under a short sweep's own input 1 dB point settle, and the rest stay short
 NEAR_DB = 6.0
 COMPRESS_DECK = ROOT / "benches" / "compress.sp"
-LEVEL_PARAMETERS = re.compile(r"(?m)^\.param window=(\S+) settle=\S+ settle_from=\S+$")
+COMPRESS_PROBES = "xdut.xdrv."
+SETTLING_PARAMETERS = re.compile(r"(?m)^\.param f0=\S+ settle=.*$")
+SETTLING_BLOCK = re.compile(r"(?ms)^  \* settle at this drive\n.*?^  \* window and tail.*?^  resume\n")
+SETTLING_MARK = "  * settle at this drive\n"
 CARRIER_HZ = 77e9
 # series capacitor that keeps the bench's port networks off the split's DC
 BLOCK_F = 100e-12
@@ -49,82 +54,53 @@ def upper_levels():
     return text + "\n" + "\n".join(kept) + "\n"
 
 
-def settle_count():
-    """The compress bench's settling count, or the one that signoff sim --at settle=N gives."""
-    value = os.environ.get("SIGNOFF_SETTLE")
-    if value is None:
-        found = re.findall(r"(?im)^\.param\b.*\bsettle=(\S+)", COMPRESS_DECK.read_text())
-        if len(found) != 1:
-            raise BenchError(f"{COMPRESS_DECK} sets settle {len(found)} times, expected once")
-        value = found[0]
-    try:
-        count = float(value)
-    except ValueError:
-        raise BenchError(f"a settling count of '{value}' is no number") from None
-    if count < 0 or int(count) != count:
-        raise BenchError(f"a settling count of {value} is no whole number of cycles")
-    return int(count)
+def settling():
+    """The compress bench's settling parameters and its block that settles a level, as text."""
+    text = COMPRESS_DECK.read_text()
+    parameters, blocks = SETTLING_PARAMETERS.findall(text), SETTLING_BLOCK.findall(text)
+    if len(parameters) != 1 or len(blocks) != 1:
+        raise BenchError(f"{COMPRESS_DECK} holds {len(parameters)} lines of settling parameters and "
+                         f"{len(blocks)} settling blocks, expected one of each")
+    names = re.findall(r"(\w+)=", parameters[0])
+    lines = [parameters[0], *(f".csparam {name}={{{name}}}" for name in names)]
+    return "\n".join(lines) + "\n", blocks[0]
 
 
-def deck_text(name, settling=None):
-    """A deck's text, with its settling count and the lowest drive that settles where they are given."""
+def with_settling(text, probes, lowest=None, name="deck"):
+    """A deck's text with the compress bench's settling at its two marks, watching the stage currents under probes.
+
+    Levels from the drive lowest settle, and none where it is not given.
+    """
+    parameters, block = settling()
+    if text.count("* settling parameters\n") != 1 or text.count(SETTLING_MARK) != 1:
+        raise BenchError(f"{name} holds no single mark for the settling parameters and block")
+    block = block.replace(f"l.{COMPRESS_PROBES}", f"l.{probes}")
+    start = "100" if lowest is None else f"{lowest:.6g}"
+    parameters += f".param settle_from={start}\n.csparam settle_from={{settle_from}}\n"
+    return text.replace("* settling parameters\n", parameters).replace(SETTLING_MARK, block)
+
+
+def deck_text(name, lowest=None):
+    """A deck's text, with the compress bench's settling where it is a sweep."""
     text = (DECKS / f"{name}.sp").read_text()
-    if settling is None:
-        return text
-    found = LEVEL_PARAMETERS.findall(text)
-    if len(found) != 1:
-        raise BenchError(f"{name}.sp holds {len(found)} lines of level parameters, expected one")
-    settle, lowest = settling
-    return LEVEL_PARAMETERS.sub(f".param window={found[0]} settle={settle} settle_from={lowest:.6g}", text)
+    return with_settling(text, SWEEPS[name][0], lowest, f"{name}.sp") if name in SWEEPS else text
 
 
-def start(folder, name, shared, settling=None):
-    """Start one deck in a folder of its own, beside copies of the files that it includes."""
-    work = folder / name
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    (work / f"{name}.sp").write_text(deck_text(name, settling))
-    for path in shared:
-        shutil.copy(path, work / path.name)
-    log = open(work / f"{name}.log", "w")
-    return name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(folder, run):
-    name, log, process = run
-    try:
-        code = process.wait(timeout=1800)
-    finally:
-        log.close()
-    path = folder / name / f"{name}.log"
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code} on {name}.sp, see {path}")
-    for line in path.read_text(errors="replace").splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE):
-            raise BenchError(f"{name}.sp: {line.strip()}")
-
-
-def simulate(folder, names, shared, settling=None):
-    # the decks share no results, so they run side by side, at most SIGNOFF_JOBS at once where that is set
-    settling = settling or {}
-    try:
-        limit = int(float(os.environ.get("SIGNOFF_JOBS") or len(names)))
-    except ValueError:
-        raise BenchError(f"SIGNOFF_JOBS of '{os.environ['SIGNOFF_JOBS']}' is no number") from None
-    waiting, running, problems = list(names), [], []
-    while waiting or running:
-        while waiting and len(running) < max(1, limit):
-            name = waiting.pop(0)
-            running.append(start(folder, name, shared, settling.get(name)))
-        run = running.pop(0)
-        try:
-            finish(folder, run)
-        except (BenchError, subprocess.TimeoutExpired) as error:
-            run[2].kill()
-            problems.append(str(error))
-    if problems:
-        raise BenchError("; ".join(problems))
+def simulate(folder, names, shared, lowest=None):
+    """Run the decks side by side, each sweep as one deck a level, and join each sweep's levels again."""
+    lowest = lowest or {}
+    decks, sweeps = [], {}
+    for name in names:
+        text = deck_text(name, lowest.get(name))
+        if name in SWEEPS:
+            parts = split(text)
+            sweeps[name] = (text, len(parts))
+            decks += [(level_folder(folder / name, number), name, part) for number, part in enumerate(parts, start=1)]
+        else:
+            decks.append((folder / name, name, text))
+    run_levels(decks, shared)
+    for name, (text, count) in sweeps.items():
+        merge(folder / name, name, text, count)
 
 
 def levels(folder, name, vectors, drive="pavs_dbm"):
@@ -140,20 +116,25 @@ def levels(folder, name, vectors, drive="pavs_dbm"):
 
 
 def settled_levels(folder, name, vectors, drive):
-    """Levels of a sweep whose records are each as long as the level that its log gives, and their window."""
+    """Levels of a sweep, each cut at the length that its log gives, with their window and longest settle."""
     log = folder / name / f"{name}.log"
     f0 = logged_once(log, "f0_hz")
     cycles = logged_once(log, "window_cycles")
     if cycles < 4 or int(cycles) != cycles:
         raise BenchError(f"{log}: a window of {cycles} cycles")
     drives, waves = levels(folder, name, vectors, drive)
-    lengths = logged(log, "level_cycles")
-    if len(lengths) != drives.size:
-        raise BenchError(f"{log}: {len(lengths)} level lengths logged for {drives.size} levels")
-    for k, (length, data) in enumerate(zip(lengths, waves), start=1):
-        if length < cycles or abs(data["time"][-1] * f0 - length) > 1e-3:
-            raise BenchError(f"{name}_{k}.txt holds {data['time'][-1] * f0:.2f} cycles, its level {length:g}")
-    return drives, waves, f0, int(cycles)
+    lengths, settles = logged(log, "level_cycles"), logged(log, "settle_cycles")
+    if not len(lengths) == len(settles) == drives.size:
+        raise BenchError(f"{log}: {len(lengths)} level lengths and {len(settles)} settling counts logged "
+                         f"for {drives.size} levels")
+    cut = []
+    for k, (length, settle, data) in enumerate(zip(lengths, settles, waves), start=1):
+        recorded = data["time"][-1] * f0
+        if length != settle + cycles or recorded < length - 1e-3 or recorded > length + OVERRUN_CYCLES:
+            raise BenchError(f"{name}_{k}.txt holds {recorded:.2f} cycles, its level {length:g} "
+                             f"after a settle of {settle:g}")
+        cut.append(clip(data, length / f0))
+    return drives, cut, f0, int(cycles), int(max(settles))
 
 
 def settle_from(inputs_db, outputs_db):
@@ -201,7 +182,7 @@ def port_network(name, impedance):
 
 
 def stage_sweep(folder, name, output, drive):
-    drives, waves, f0, cycles = settled_levels(folder, name, [output], drive)
+    drives, waves, f0, cycles, _ = settled_levels(folder, name, [output], drive)
     outputs = np.array([amplitude(data, output, f0, cycles) for data in waves])
     wave = dbm_to_wave(drives) if drive == "pavs_dbm" else drives
     return drives, wave, outputs, waves, f0, cycles
@@ -257,7 +238,7 @@ def characterise(folder, first, second):
 def transistors(folder):
     pavs, waves, timing = [], [], set()
     for name in DRIVER_RUNS:
-        drives, data, f0, cycles = settled_levels(folder, name, ["vout", "reading", "vref"], "pavs_dbm")
+        drives, data, f0, cycles, _ = settled_levels(folder, name, ["vout", "reading", "vref"], "pavs_dbm")
         timing.add((f0, cycles))
         pavs += list(drives)
         waves += data
@@ -303,22 +284,28 @@ def short_sweeps(folder, shared):
     return {"driver_low": driver, "driver_high": driver, "stage1": first, "stage2": second}
 
 
-def run():
+def netlist_files(prefix):
+    """The run folder, and signoff's header and netlist with the driver's upper levels written into it."""
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     folder = environment_path("SIGNOFF_DIR")
-    shared = [folder / "model_header.spice", folder / "model_cells.spice"]
+    shared = [folder / f"{prefix}_header.spice", folder / f"{prefix}_cells.spice"]
     shared[0].write_text(header.read_text())
     shared[1].write_text(netlist.read_text() + "\n" + upper_levels())
+    return folder, shared
+
+
+def run():
+    folder, shared = netlist_files("model")
     simulate(folder, ["ports"], shared)
     first, second = split_impedances(folder / "ports" / "ports.log")
     shared.append(folder / "model_ports.spice")
     shared[2].write_text(port_network("second_input", second) + port_network("first_output", first))
 
     # a short sweep of every level finds where each sweep compresses, then the levels near it settle
-    settle = settle_count()
     lowest = short_sweeps(folder / "short", shared)
-    simulate(folder, RUNS, shared, {name: (settle, lowest[name]) for name in SWEEPS})
+    simulate(folder, RUNS, shared, lowest)
+    settle = max(settled_levels(folder, name, [], drive)[4] for name, (_, drive) in SWEEPS.items())
 
     driver, detector, fits = characterise(folder, first, second)
     pavs, pout, reading, vref = transistors(folder)
@@ -330,7 +317,7 @@ def run():
 
     figures = {
         "op1db_error_db": abs(model_1db - top),
-        "settle_cycles": settle,
+        "settle_longest_cycles": settle,
         "settle_from_driver_dbm": lowest["driver_low"],
         "settle_from_stage1_dbm": lowest["stage1"],
         "settle_from_stage2_v": lowest["stage2"],
@@ -380,7 +367,7 @@ def run():
 def main():
     try:
         run()
-    except (BenchError, WrdataError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, LevelError, WrdataError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -42,11 +42,11 @@ def run_folder(runs, bench, corner):
 
 
 def post_figure(folder, name):
-    # signoff runs the post script only after a clean deck run, so a voided run has no post.log
-    log = folder / "post.log"
-    if not log.is_file():
-        raise RunError(f"{log}: missing, the run did not finish (see the signoff sim log beside its folder)")
-    return logged_once(log, name)
+    # a deck's figures are in its post script's log and a command's in its own; a voided deck run has no post.log
+    logs = [log for log in (folder / "post.log", folder / "command.log") if log.is_file()]
+    if not logs:
+        raise RunError(f"{folder}: no post.log or command.log, the run did not finish (see the signoff sim log beside its folder)")
+    return logged_once(logs[0], name)
 
 
 def netlist_kinds(top):
@@ -78,31 +78,23 @@ def netlist_note(kinds):
 # compression
 
 def read_compress(folder):
-    log = folder / "run.log"
+    # the command's levels are joined in compress.log, a deck's are in its run.log
+    log = folder / "compress.log" if (folder / "compress.log").is_file() else folder / "run.log"
     f0 = logged_once(log, "f0_hz")
     rload = logged_once(log, "rload_ohm")
-    counts = {}
-    for name in ("settle", "window", "tail"):
-        value = logged_once(log, f"{name}_cycles")
-        if value < 0 or int(value) != value:
-            raise RunError(f"{log}: {name}_cycles = {value:g} is no whole number of cycles")
-        counts[name] = int(value)
-    pavs_dbm = np.array(logged(log, "pavs_dbm"))
-    if pavs_dbm.size < 2:
-        raise RunError(f"{log}: {pavs_dbm.size} drive level(s) logged, need at least two")
+    pavs_dbm, settles, window, tail = compress_bench.counts(log)
 
     # the settled window of each level, not the late one of a run with a tail
-    levels = [compress_bench.settle_level(folder / f"compress{k}.txt", f0, rload, counts["settle"], counts["window"],
-                                          counts["tail"])
-              for k in range(1, pavs_dbm.size + 1)]
+    levels = [compress_bench.settle_level(folder / f"compress{k}.txt", f0, rload, settle, window, tail)
+              for k, settle in enumerate(settles, start=1)]
     pout_dbm = compression.dbm([level["pout_w"] for level in levels])
     op1db_dbm, gain_ss_db, index, fraction = compression.op1db(pavs_dbm, pout_dbm)
-    reasons, _ = compress_bench.unsettled(pavs_dbm, levels, index, counts["settle"])
+    reasons, _ = compress_bench.unsettled(pavs_dbm, levels, index)
     if reasons:
         raise RunError(f"{folder}: levels not settled, " + "; ".join(reasons))
     return {
-        "settle_cycles": counts["settle"],
-        "window_cycles": counts["window"],
+        "settle_cycles": (min(settles), max(settles)),
+        "window_cycles": window,
         "pavs_dbm": pavs_dbm,
         "pout_dbm": pout_dbm,
         "op1db_dbm": op1db_dbm,
@@ -112,8 +104,9 @@ def read_compress(folder):
 
 
 def draw_compression(runs, note, path):
-    first = next(iter(runs.values()))
-    settle, window = first["settle_cycles"], first["window_cycles"]
+    window = next(iter(runs.values()))["window_cycles"]
+    shortest = min(run["settle_cycles"][0] for run in runs.values())
+    longest = max(run["settle_cycles"][1] for run in runs.values())
 
     figure, (power, gain) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for corner, run in runs.items():
@@ -133,8 +126,8 @@ def draw_compression(runs, note, path):
         axes.grid(True, alpha=0.3)
     figure.suptitle("Compression at 77 GHz, each level settled at its drive", fontsize=10)
     footnote(figure, [
-        f"Each level runs at its drive for {settle} carrier cycles before a window of {window} cycles is measured, "
-        "and the curves and OP1dB (diamonds) are read from that window.",
+        f"Each level runs at its drive until both stage currents have settled ({shortest} to {longest} carrier cycles) "
+        f"before a window of {window} cycles is measured, and the curves and OP1dB (diamonds) are read from that window.",
         f"Corners {', '.join(runs)}, nominal. {note}.",
     ])
     save(figure, path)
@@ -279,9 +272,9 @@ def read_runs(runs, corners=CORNERS):
                 raise RunError(f"{top}: netlists {found} differ from the other runs' {kinds}")
             kinds = found
 
-    timing = {(run["settle_cycles"], run["window_cycles"]) for run in data["compress"].values()}
+    timing = {run["window_cycles"] for run in data["compress"].values()}
     if len(timing) != 1:
-        raise RunError(f"compress runs differ in their settle and window cycles {sorted(timing)}")
+        raise RunError(f"compress runs differ in their windows of {sorted(timing)} cycles")
     return data, law, netlist_note(kinds)
 
 

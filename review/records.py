@@ -11,8 +11,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import compression  # noqa: E402
-from measure.compress_bench import settle_level  # noqa: E402
-from measure.wrdata import logged, logged_once  # noqa: E402
+from measure.compress_bench import counts, settle_level  # noqa: E402
+from measure.wrdata import WrdataError, logged_once  # noqa: E402
 from model.detector import Detector  # noqa: E402
 from model.driver import Driver, dbm_to_wave  # noqa: E402
 from model.rapp import Stage  # noqa: E402
@@ -43,18 +43,21 @@ def load_fit(folder, process, temp):
 
 def steady_levels(folder, corner):
     """Output power of each level in the late window of make steady's run, read as the compress post script reads it."""
-    runs = sorted(pathlib.Path(folder).glob(f"long/{corner}/spec/compress/*/run.log"))
+    place = pathlib.Path(folder) / "long" / corner / "spec" / "compress"
+    runs = sorted(place.glob("*/compress.log")) or sorted(place.glob("*/run.log"))
     if len(runs) != 1:
         raise RecordError(f"{folder}/long/{corner}: {len(runs)} compress runs, expected one")
     log = runs[0]
     f0 = logged_once(log, "f0_hz")
     rload = logged_once(log, "rload_ohm")
-    settle, window, tail = (int(logged_once(log, f"{name}_cycles")) for name in ("settle", "window", "tail"))
+    try:
+        pavs, settles, window, tail = counts(log)
+    except WrdataError as error:
+        raise RecordError(str(error)) from None
     if tail < window:
         raise RecordError(f"{log}: a tail of {tail} cycles holds no late window of {window}")
-    pavs = logged(log, "pavs_dbm")
     levels = []
-    for k, level in enumerate(pavs, start=1):
+    for k, (level, settle) in enumerate(zip(pavs, settles), start=1):
         path = log.parent / f"compress{k}.txt"
         if not path.is_file():
             break
@@ -152,12 +155,12 @@ def records_text(folder, steady_folder):
             "window of `make steady`, which starts at least 2 ns after the compress bench's settled window ends. "
             "The largest difference is "
             + ", ".join(f"{worst:.2f} dB at {corner}" for corner, worst in steady_worst.items()) + ". "
-            "The model's single-stage runs settle their levels near compression for as many cycles as the compress "
-            "bench does before their window is read.", "",
+            "The model's single-stage runs settle each level at its drive as the compress bench does before "
+            "their window is read.", "",
             *checks, "",
             "### OP1dB against temperature", "",
             "The model at six temperatures for each process corner, beside the transistors' OP1dB from the same "
-            "bench run's whole-driver sweep, whose levels near compression settle first. "
+            "bench run's whole-driver sweep, whose levels settle at their drive first. "
             f"The largest difference is {temperature_worst:.2f} dB.", "",
             *temperatures, "",
             "### Detector reading against output power", "",

@@ -11,8 +11,8 @@ GAP_NS = 2.0
 
 
 def read_figures(run):
-    """Figures that the compress post script printed for one run folder of signoff sim."""
-    logs = sorted(pathlib.Path(run).glob("spec/compress/*/post.log"))
+    """Figures that the compress bench printed for one run folder of signoff sim."""
+    logs = sorted(pathlib.Path(run).glob("spec/compress/*/command.log")) or sorted(pathlib.Path(run).glob("spec/compress/*/post.log"))
     if len(logs) != 1:
         raise ValueError(f"{run}: {len(logs)} compress runs found, expected one")
     figures = {}

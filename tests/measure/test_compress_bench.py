@@ -176,6 +176,21 @@ def test_drift_up_to_op1db_withholds_the_figure(levels, text):
     assert reasons == [text]
 
 
+def test_each_level_is_held_to_its_own_settling_count():
+    # the second level settled for 300 cycles, enough for its 90, the third for 60, short of its 30
+    levels = [dict(level(10, 20), settle_cycles=60), dict(level(90, 5), settle_cycles=300),
+              dict(level(0, 30), settle_cycles=60), level(500, 500)]
+    reasons, tau = compress_bench.unsettled(LEVELS, levels, 2)
+    assert reasons == ["settle of 60 cycles is under 3 time constants of 30.0 cycles (-12 dBm)"] and tau == 30
+    levels[2]["settle_cycles"] = 90
+    assert compress_bench.unsettled(LEVELS, levels, 2) == ([], 90)
+
+
+def test_a_level_needs_a_settling_count():
+    with pytest.raises(ValueError):
+        compress_bench.unsettled(LEVELS, [level(), level(), level(), level()], 2)
+
+
 def test_drift_within_limits_and_past_op1db_passes():
     levels = [level(drift1=-0.99, drift2=0.99, drift_db=-0.049)] * 3 + [level(drift2=4.0, drift_db=0.5)]
     assert compress_bench.unsettled(LEVELS, levels, 2, settle=200) == ([], 0.0)
@@ -221,6 +236,7 @@ def expected_compress():
         "drift_stage1_pct": abs(100 * slope1 * 40 / means1.mean()),
         "drift_stage2_pct": abs(100 * slope * 40 / means.mean()),
         "drift_db": 0.0,
+        "settle_longest_cycles": 100,
     }
 
 
@@ -265,9 +281,23 @@ def test_tail_gives_the_steady_window(post, deck):
     assert "steady_op1db_dbm" not in settled
 
 
+def test_a_record_past_its_count_is_cut(post, tmp_path, deck):
+    # a deck that stops a level at its count leaves less than a step beyond it
+    folder = copy(deck(), tmp_path)
+    path = folder / "compress3.txt"
+    lines = path.read_text().splitlines()
+    last = [float(word) for word in lines[-1].split()]
+    last[0] += 0.01 / F0
+    path.write_text("\n".join(lines + [" ".join(f"{value:.10e}" for value in last)]) + "\n")
+    code, figures, error = post("measure.compress_bench", folder)
+    assert code == 0, error
+    assert figures["op1db_dbm"] == pytest.approx(post("measure.compress_bench", deck())[1]["op1db_dbm"], abs=1e-6)
+
+
 @pytest.mark.parametrize("fault", ["missing level", "extra level", "falling levels", "no compression",
                                    "missing vector", "no f0", "no settle", "garbled settle", "level length",
-                                   "short record", "no cluster probe", "odd window"])
+                                   "short record", "no cluster probe", "odd window", "one settle missing",
+                                   "long record"])
 def test_compress_bench_fails(post, tmp_path, fault, deck):
     folder = copy(deck(), tmp_path)
     log = folder / "run.log"
@@ -297,6 +327,14 @@ def test_compress_bench_fails(post, tmp_path, fault, deck):
         path = folder / "compress2.txt"
         lines = path.read_text().splitlines()
         path.write_text("\n".join(lines[:3000]) + "\n")
+    elif fault == "one settle missing":
+        log.write_text(text.replace("settle_cycles = 100", "", 1))
+    elif fault == "long record":
+        path = folder / "compress2.txt"
+        lines = path.read_text().splitlines()
+        last = [float(word) for word in lines[-1].split()]
+        last[0] += 0.2 / F0
+        path.write_text("\n".join(lines + [" ".join(f"{value:.10e}" for value in last)]) + "\n")
     elif fault == "no cluster probe":
         for path in folder.glob("compress*.txt"):
             lines = path.read_text().splitlines()

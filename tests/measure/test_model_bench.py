@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT, run_deck
 from measure import model_bench
-from measure.wrdata import WrdataError
+from measure.wrdata import WrdataError, logged
 from model.detector import Detector
 from model.driver import Driver, amplitude_to_dbm, dbm_to_wave
 from model.follower import thermal_voltage
@@ -42,14 +42,14 @@ def single_runs(root):
 
     log = ["f0_hz = 77e9", "window_cycles = 40"]
     for k, pavs in enumerate(PAVS, start=1):
-        log += ["level_cycles = 40", f"pavs_dbm = {pavs}"]
+        log += ["settle_cycles = 0", "level_cycles = 40", f"pavs_dbm = {pavs}"]
         wave_file(root / "stage1" / f"stage1_{k}.txt", 40, vout=(0.0, float(STAGE1.output(dbm_to_wave(pavs)))))
     (root / "stage1" / "stage1.log").write_text("\n".join(log) + "\n")
 
     log = ["f0_hz = 77e9", "window_cycles = 40"]
     share = abs(SECOND / (FIRST + SECOND))
     for k, emf in enumerate(EMF, start=1):
-        log += ["level_cycles = 40", f"emf_v = {emf}"]
+        log += ["settle_cycles = 0", "level_cycles = 40", f"emf_v = {emf}"]
         out = float(STAGE2.output(emf * share))
         wave_file(root / "stage2" / f"stage2_{k}.txt", 40, vout=(0.0, out), vcollector=(2.5, 1.24 * out))
     (root / "stage2" / "stage2.log").write_text("\n".join(log) + "\n")
@@ -118,8 +118,9 @@ def driver_runs(root, low, high, settle=0, lowest=100.0):
         (root / name).mkdir()
         log = ["f0_hz = 77e9", "window_cycles = 40"]
         for k, pavs in enumerate(drives, start=1):
-            cycles = 40 + settle * (pavs >= lowest)
-            log += [f"level_cycles = {cycles}", f"pavs_dbm = {pavs}"]
+            settled = settle * (pavs >= lowest)
+            cycles = 40 + settled
+            log += [f"settle_cycles = {settled}", f"level_cycles = {cycles}", f"pavs_dbm = {pavs}"]
             out = float(STAGE2.output(STAGE1.output(dbm_to_wave(pavs))))
             wave_file(root / name / f"{name}_{k}.txt", cycles, vout=(0.0, out), reading=(0.1, 0.0), vref=(0.79, 0.0))
         (root / name / f"{name}.log").write_text("\n".join(log) + "\n")
@@ -157,6 +158,26 @@ def test_damaged_level_log_fails(tmp_path, run, old, new, complaint):
         model_bench.transistors(tmp_path)
 
 
+@pytest.mark.parametrize("name", list(model_bench.SWEEPS))
+def test_sweeps_take_the_compress_bench_s_settling(name):
+    text = model_bench.deck_text(name)
+    compress = (ROOT / "benches" / "compress.sp").read_text()
+    parameters = [line for line in compress.splitlines() if line.startswith(".param f0=")]
+    assert len(parameters) == 1 and parameters[0] + "\n" in text
+    assert "* settling parameters" not in text and text.count("  * settle at this drive\n") == 1
+    assert text.count("let fall = exp(-1.1)") == 1 and text.count("resume") == compress.count("resume")
+    probes = model_bench.SWEEPS[name][0]
+    assert text.count(f"integ(-i(l.{probes}xinter.lwc2))") == 1 and f"i(l.{probes}xout.lwc4)" in text
+    if probes != "xdut.xdrv.":
+        assert "xdut.xdrv." not in text
+
+
+@pytest.mark.parametrize("name", list(model_bench.SWEEPS))
+def test_sweeps_settle_from_their_lowest_drive(name):
+    assert ".param settle_from=-19.25\n" in model_bench.deck_text(name, -19.25)
+    assert ".param settle_from=100\n" in model_bench.deck_text(name)
+
+
 @pytest.mark.parametrize("knee", [1.2, 2.0])
 def test_settling_starts_six_db_under_the_input_1db_point(knee):
     stage = Stage(gain=10.0, vsat=1.0, knee=knee)
@@ -171,24 +192,28 @@ def test_settling_of_a_sweep_that_never_compresses_starts_under_its_top():
     assert model_bench.settle_from(inputs, inputs + 12.0 - 0.01 * np.arange(4)) == -10.0
 
 
-def test_settle_count_is_the_compress_bench_s(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_SETTLE", raising=False)
-    deck = (ROOT / "benches" / "compress.sp").read_text()
-    assert f"settle={model_bench.settle_count()} " in deck
-    monkeypatch.setenv("SIGNOFF_SETTLE", "120")
-    assert model_bench.settle_count() == 120
+def test_a_deck_without_its_marks_fails():
+    with pytest.raises(model_bench.BenchError, match="mark"):
+        model_bench.with_settling("title\n.control\n.endc\n.end\n", "xdut.")
 
 
-@pytest.mark.parametrize("value", ["12.5", "many", "-40"])
-def test_garbled_settle_count_fails(monkeypatch, value):
-    monkeypatch.setenv("SIGNOFF_SETTLE", value)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.settle_count()
+def test_a_compress_deck_without_its_block_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "compress.sp"
+    deck.write_text((ROOT / "benches" / "compress.sp").read_text().replace("  * settle at this drive\n", ""))
+    monkeypatch.setattr(model_bench, "COMPRESS_DECK", deck)
+    with pytest.raises(model_bench.BenchError, match="settling blocks"):
+        model_bench.settling()
 
 
-@pytest.mark.parametrize("name", list(model_bench.SWEEPS))
-def test_decks_take_the_settling(name):
-    text = model_bench.deck_text(name, (460, -19.25))
-    assert ".param window=40 settle=460 settle_from=-19.25\n" in text
-    assert text.count("settle_from") == model_bench.deck_text(name).count("settle_from")
-    assert ".param window=40 settle=0 settle_from=100\n" in model_bench.deck_text(name)
+@pytest.mark.parametrize("tau_ns", [0.35, 2.0])
+def test_levels_settle_for_their_own_time_constant(tmp_path, tau_ns):
+    # stage 2's current moves 10% at the driven level, with one time constant; the idle level stays put
+    text = (CASES / "settle" / "settle.sp").read_text().replace("tau2=0.35n", f"tau2={tau_ns}n")
+    (tmp_path / "settle.sp").write_text(model_bench.with_settling(text, "xdut.xdrv."))
+    run_deck(tmp_path, "settle.sp")
+    log = tmp_path / "run.log"
+    idle, driven = logged(log, "settle_cycles")
+    tau = tau_ns * 1e-9 * F0
+    assert idle == 60
+    assert 3.3 * tau <= driven <= 3.3 * tau + 20
+    assert logged(log, "level_cycles") == [idle + 40, driven + 40]

@@ -52,10 +52,9 @@ def run(runs, bench, corner):
 
 def write_compress(folder, settle=24, window=40, tail=0, drift=0.0):
     """Levels that start 2 dB above their settled output and run on into a tail 1 dB under it."""
-    (folder / "run.log").write_text("f0_hz = 77e9\nrload_ohm = 50\n"
-                                    f"settle_cycles = {settle}\nwindow_cycles = {window}\ntail_cycles = {tail}\n"
-                                    f"level_cycles = {settle + window + tail}\n"
-                                    + "".join(f"pavs_dbm = {level}\n" for level in LEVELS))
+    (folder / "run.log").write_text(f"f0_hz = 77e9\nrload_ohm = 50\nwindow_cycles = {window}\ntail_cycles = {tail}\n"
+                                    + "".join(f"pavs_dbm = {level}\nsettle_cycles = {settle}\n"
+                                              f"level_cycles = {settle + window + tail}\n" for level in LEVELS))
     cycles = np.arange((settle + window + tail) * POINTS_PER_CYCLE + 1) / POINTS_PER_CYCLE
     time = cycles / F0
     flat = np.ones_like(time)
@@ -160,7 +159,7 @@ def test_compression_is_read_from_the_settled_window(runs):
     data = plots.read_runs(runs)[0]["compress"]
     for corner in ("tt", "slow_hot"):
         assert data[corner]["pout_dbm"] == pytest.approx(settled_dbm(), abs=0.05), corner
-        assert (data[corner]["settle_cycles"], data[corner]["window_cycles"]) == (24, 40)
+        assert (data[corner]["settle_cycles"], data[corner]["window_cycles"]) == ((24, 24), 40)
     assert data["slow_hot"]["op1db_dbm"] == pytest.approx(data["tt"]["op1db_dbm"], abs=1e-6)
 
 
@@ -168,7 +167,7 @@ def test_compression_is_read_from_the_settled_window(runs):
                                            ("missing level", "compress5.txt"), ("garbled number", "sp_band.txt"),
                                            ("unsettled level", "stage 2 current drifts"),
                                            ("short record", "compress1.txt: record of"),
-                                           ("other settling", "differ in their settle and window cycles")])
+                                           ("other window", "differ in their windows")])
 def test_damaged_run_fails_without_drawing(runs, tmp_path, damage, named):
     if damage == "missing run":
         shutil.rmtree(runs / "detector" / "slow_cold")
@@ -186,7 +185,7 @@ def test_damaged_run_fails_without_drawing(runs, tmp_path, damage, named):
         lines = path.read_text().splitlines(keepends=True)
         path.write_text("".join(lines[:-POINTS_PER_CYCLE]))
     else:
-        rewrite_compress(runs, "slow_cold", settle=30)
+        rewrite_compress(runs, "slow_cold", window=36)
     output = tmp_path / "doc"
     result = subprocess.run([sys.executable, str(ROOT / "review" / "plots.py"), str(runs), str(output)],
                             capture_output=True, text=True, timeout=300)

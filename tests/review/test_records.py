@@ -35,9 +35,9 @@ def write_steady_run(folder, corner, tail, levels=(-10.0, 0.0)):
     run = folder / "long" / corner / "spec" / "compress" / corner
     run.mkdir(parents=True)
     settle, window = 8, 40
-    (run / "run.log").write_text(f"f0_hz = 77e9\nrload_ohm = 50\nsettle_cycles = {settle}\nwindow_cycles = {window}\n"
-                                 f"tail_cycles = {tail}\nlevel_cycles = {settle + window + tail}\n"
-                                 + "".join(f"pavs_dbm = {level}\n" for level in levels))
+    (run / "run.log").write_text(f"f0_hz = 77e9\nrload_ohm = 50\nwindow_cycles = {window}\ntail_cycles = {tail}\n"
+                                 + "".join(f"pavs_dbm = {level}\nsettle_cycles = {settle}\n"
+                                           f"level_cycles = {settle + window + tail}\n" for level in levels))
     cycles = np.arange((settle + window + tail) * 32 + 1) / 32
     flat = np.ones_like(cycles)
     scale = np.where(cycles <= settle + window, 1.0, 10 ** (-1 / 20))

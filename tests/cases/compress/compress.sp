@@ -16,17 +16,17 @@ bload vcc 0 i = 0.04 + 0.02*tanh(10*v(amp))^2*(1 + sin(4*pi*77e9*time))
 .control
 echo f0_hz = 77e9
 echo rload_ohm = 50
-echo settle_cycles = $&settle
 echo window_cycles = $&window
 echo tail_cycles = $&tail
 let cycles = settle + window + tail
-echo level_cycles = $&cycles
 let tstop = cycles/77e9
 set wr_vecnames
 set wr_singlescale
 let k = 1
 foreach level -30 -16 -12 -6
   echo pavs_dbm = $level
+  echo settle_cycles = $&settle
+  echo level_cycles = $&cycles
   let amplitude = sqrt(0.1*10^($level/10))
   let share = tanh(10*amplitude)^2
   alter vamp dc = $&amplitude

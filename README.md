@@ -83,9 +83,7 @@ Stage 2 compresses first at every corner, and stage 1 stays at least 3.7 dB belo
 
 ### Compression and the stage bias
 
-The compress bench lets each drive level settle for 330 carrier cycles before it measures 40, a little over three of the bias time constant measured at slow_hot (94 cycles on the schematic core, 101 on the extracted one), the corner that sets the row. Each level's own record gives its time constant and its drift, and the bench withholds op1db where the settling count is under three time constants, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The time constants at tt and fast_cold are longer (158 and 267 cycles on the schematic core), so the sign-off run withholds op1db there, and `make steady` settles each corner for three of its own. Run once on the schematic core at slow_hot before this cut's other changes, the settled bench read 4.84 dBm against 4.79 dBm from levels of 700 cycles.
-
-On the extracted core at 300 cycles, the settled OP1dB was 3.99 dBm at slow_hot and 7.19 dBm at tt, with the supply power at OP1dB at 93.5 mW at tt; the bench withheld both, because their bias time constants of 101 and 176 cycles were longer than a third of the settling count, and the deck now settles for 330 cycles. The 700-cycle levels of the previous sign-off run read 3.96 and 6.89 dBm at the same corners.
+The compress bench runs each of its eight drive levels as an ngspice deck of its own, side by side. A level runs at its drive in chunks of 20 carrier cycles until both stages' mean collector-feed currents have settled: the means over the chunks that end at a third, two thirds and the whole of the run must show the fall that an exponential shows after 3.3 of its time constants, or move by under 0.03%. The settling count therefore follows the bias time constant of each corner and level, at most 1200 cycles. The 40 measured cycles follow. The post script reads each level's time constant again from its record, and withholds op1db where a level's settling count is under three of them, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The model bench settles the levels of its sweeps within 6 dB of their 1 dB points with the same block of the compress deck.
 
 The ballasts hold each unit's mean base current under drive, so stage 2 compresses as a class-A stage of fixed mean current, and the settled OP1dB at slow_hot lies under the specification's 6 dBm. Five common-mode feeds that would let the mean current rise with drive were built and run, and none was kept; they are recorded with their figures in doc/failures.md. The best behavioural one (a gain of 20 on both stages) gained about 2.5 dB at slow_hot, and the best one in transistors 0.3 dB. The row stays listed in signoff/pending.
 
@@ -131,7 +129,7 @@ The previous sign-off run, with 40-cycle levels, took 1320 s for the rows and 15
 | `make records` | runs the model bench at six temperatures for each process corner and writes the datasheet's records |
 | `make limits` | runs the tester bench on 30 draws at each corner and writes the tester's pass windows, `review/tester_limits.json` |
 | `make screen` | runs the tester bench on copies of the circuit with each die defect of `tests/defects/` and writes `review/screen.md` |
-| `make steady` | the compress bench at the four corners, each corner settled for three of its own bias time constants, with a second 40-cycle window 2.08 ns after the first; it fails where the two windows' OP1dB differ by more than 0.3 dB or a corner withholds its settled figure |
+| `make steady` | the compress bench at the four corners with a second 40-cycle window 2.08 ns after the settled one; it fails where the two windows' OP1dB differ by more than 0.3 dB or a corner withholds its settled figure |
 | `make crossings` | every bench at the three crossings, the detector and sense with 10 draws |
 | `make schematic` | every row's bench at the four corners on the schematic core, the detector and sense with 10 draws |
 | `make review` | 100 sense draws at tt and at fast_cold, two unit currents over 20 draws on the schematic, and the detector step |

@@ -120,7 +120,20 @@ The clusters' 4.45 um RF capacitors at a 6.0 um pitch leave 0.35 um between thei
 
 ## Clustered core too slow for the sign-off run
 
-Stage 2 in four clusters of single instances, drawn as a 2 by 2 block with star feeds, met every S-parameter row on its extraction once the networks were retuned, but with the same settled compression levels its extracted netlist took 10 to 13 minutes for the first level of 390 cycles, about 1.5 to 1.9 s a carrier cycle, against 3.0 to 3.5 minutes for the row core's first level of 340 cycles (0.53 to 0.62 s a cycle) with the machine equally loaded, about three times as long, and the detector's draws ran alike. The settled compression, detector and model benches would then have taken the sign-off run past CI's two hours, so the clustered core is kept apart from this cut. Its settled OP1dB at slow_hot was 3.53 dBm on the schematic core, under the row core's 4.84 dBm.
+Stage 2 in four clusters of single instances, drawn as a 2 by 2 block with star feeds, met every S-parameter row on its extraction once the networks were retuned, but with the same settled compression levels its extracted netlist took 10 to 13 minutes for the first level of 390 cycles, about 1.5 to 1.9 s a carrier cycle, against 3.0 to 3.5 minutes for the row core's first level of 340 cycles (0.53 to 0.62 s a cycle) with the machine equally loaded, about three times as long, and the detector's draws ran alike. The settled compression, detector and model benches would then have taken the sign-off run past CI's two hours, so the clustered core is kept apart from this cut. Its settled OP1dB at slow_hot was 3.53 dBm on the schematic core, under the row core's 4.84 dBm. With KLU (below), a 40-cycle level of its extraction at tt took 1.6 times the row core's CPU time side by side, 1.3 times for the transient alone, where its operating point needs about 2600 iterations of gmin stepping against the row core's 11.
+
+
+## Sign-off run past two hours with settled levels
+
+With every compression level settled for a fixed 330 cycles, eight levels one after another in one deck, the dc_power fault's own compress run and the model bench's settled sweeps, the sign-off run did not finish within CI's two hours. Two changes bring it back. The long transients run with ngspice's KLU solver, which gave the same output to 1e-5 at half the CPU time (14.9 s against 31.4 s for a 40-cycle level of the extracted driver at tt). The compress bench became a command that runs each level as a deck of its own beside the others, and the model bench runs its sweeps the same way, so a corner waits for its slowest level and not for the sum of its levels.
+
+## KLU lost the operating point at fast_cold
+
+With KLU, every bench that holds the whole driver stopped at fast_cold with "Transient op failed". The default solver already needed source stepping there. The operating point converged with KLU once the detector or the multiplexer was taken out, and again with both in place once the test pin was given a start of 0 V (.nodeset), because at DC ATEST sits behind the multiplexer's open gates and a 1 Mohm load. The operating point with the nodeset matches the default solver's to 1e-7 V. Only the long transients (the compress bench and the model's sweeps) use KLU, with that nodeset.
+
+## A settling count that follows each level
+
+A settling count fixed at three of slow_hot's time constant was too short at tt and fast_cold, whose time constants are 1.7 and 2.8 times longer, so the bench withheld op1db there. Each level now runs in chunks of 20 cycles until both stage currents have settled. A first rule read the time constant from the ratio of two successive chunks' changes and ran the -18 dBm level at tt to its cap of 1200 cycles, because late chunks whose changes are of the order of the carrier's residue gave ratios near one (time constants of 957 and 1466 cycles, where the post script read 169 and 157 from the same record). The rule now compares the means over the chunks that end at a third, two thirds and the whole of the run, which span the settling so far, and stops once the last third moves by at most exp(-1.1) of the middle third's move, which an exponential reaches after 3.3 time constants, or by under 0.03% of the current. The same levels settled for 580 cycles at tt, 940 to 960 at fast_cold, 340 to 360 at slow_hot and 600 to 700 at slow_cold.
 
 ## Carrier in the detector bias
 
