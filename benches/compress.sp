@@ -54,72 +54,102 @@ foreach pavs -30 -18 -14 -11 -8 -5 -1 4
   let still = 3e-4
   let fall = exp(-1.1)
   let tcap = (most + window + tail)/f0
-  let k = 3
-  let tnext = k*chunk/f0
-  delete all
-  stop when time > $&tnext
-  tran 0.2p $&tcap
-  let going = 1
-  while going > 0
-    let settled = k*chunk
-    let q1 = integ(-i(l.xdut.xdrv.xinter.lwc2))
-    let q2 = integ(-i(l.xdut.xdrv.xout.lwc4))
-    * stage currents over the chunks that end a third, two thirds and the whole of the run
-    let mean1 = vector(3)
-    let mean2 = vector(3)
-    foreach third 1 2 3
-      let tb = $third*settled/(3*f0)
-      let ta = tb - chunk/f0
-      let ib = floor(mean(time le tb)*length(time) + 0.5) - 1
-      let ia = floor(mean(time le ta)*length(time) + 0.5) - 1
-      let mean1[$third - 1] = (q1[ib] - q1[ia])/(time[ib] - time[ia])
-      let mean2[$third - 1] = (q2[ib] - q2[ia])/(time[ib] - time[ia])
+  * gear first, and trapezoidal integration for a level where gear stops on a timestep too small, which
+  * KLU meets at the top level at slow_cold
+  let attempt = 0
+  let redo = 1
+  while redo > 0
+    let attempt = attempt + 1
+    let redo = 0
+    if attempt > 1
+      option method=trap
     end
-    let early1 = mean1[1] - mean1[0]
-    let late1 = mean1[2] - mean1[1]
-    let early2 = mean2[1] - mean2[0]
-    let late2 = mean2[2] - mean2[1]
-    let ready = 1
-    if settled < settle
-      let ready = 0
-    end
-    if abs(late1) > still*abs(mean1[2])
-      if late1*early1 < 0
-        let ready = 0
+    let k = 3
+    let tnext = k*chunk/f0
+    delete all
+    stop when time > $&tnext
+    tran 0.2p $&tcap
+    let going = 1
+    while going > 0
+      let settled = k*chunk
+      if time[length(time) - 1] < tnext
+        let going = 0
+        let redo = 1
       end
-      if abs(late1) > fall*abs(early1)
-        let ready = 0
+      if redo < 1
+        let q1 = integ(-i(l.xdut.xdrv.xinter.lwc2))
+        let q2 = integ(-i(l.xdut.xdrv.xout.lwc4))
+        * stage currents over the chunks that end a third, two thirds and the whole of the run
+        let mean1 = vector(3)
+        let mean2 = vector(3)
+        foreach third 1 2 3
+          let tb = $third*settled/(3*f0)
+          let ta = tb - chunk/f0
+          let ib = floor(mean(time le tb)*length(time) + 0.5) - 1
+          let ia = floor(mean(time le ta)*length(time) + 0.5) - 1
+          let mean1[$third - 1] = (q1[ib] - q1[ia])/(time[ib] - time[ia])
+          let mean2[$third - 1] = (q2[ib] - q2[ia])/(time[ib] - time[ia])
+        end
+        let early1 = mean1[1] - mean1[0]
+        let late1 = mean1[2] - mean1[1]
+        let early2 = mean2[1] - mean2[0]
+        let late2 = mean2[2] - mean2[1]
+        let ready = 1
+        if settled < settle
+          let ready = 0
+        end
+        if abs(late1) > still*abs(mean1[2])
+          if late1*early1 < 0
+            let ready = 0
+          end
+          if abs(late1) > fall*abs(early1)
+            let ready = 0
+          end
+        end
+        if abs(late2) > still*abs(mean2[2])
+          if late2*early2 < 0
+            let ready = 0
+          end
+          if abs(late2) > fall*abs(early2)
+            let ready = 0
+          end
+        end
+        if settled >= most
+          let ready = 1
+        end
+      end
+      if redo > 0
+        let ready = 1
+      end
+      if ready > 0
+        let going = 0
+      else
+        let k = k + 1
+        let tnext = k*chunk/f0
+        delete all
+        stop when time > $&tnext
+        resume
       end
     end
-    if abs(late2) > still*abs(mean2[2])
-      if late2*early2 < 0
-        let ready = 0
-      end
-      if abs(late2) > fall*abs(early2)
-        let ready = 0
-      end
-    end
-    if settled >= most
-      let ready = 1
-    end
-    if ready > 0
-      let going = 0
-    else
-      let k = k + 1
-      let tnext = k*chunk/f0
+    * window and tail, run a hundredth of a cycle past the level's end, which the post script cuts off
+    if redo < 1
+      let cycles = settled + window + tail
+      let tend = (cycles + 0.01)/f0
       delete all
-      stop when time > $&tnext
+      if cycles < most + window + tail
+        stop when time > $&tend
+      end
       resume
+      if time[length(time) - 1] < cycles/f0
+        let redo = 1
+      end
+    end
+    if attempt > 1
+      option method=gear
+      let redo = 0
     end
   end
-  * window and tail; the record runs past the level's end by less than a step
-  let cycles = settled + window + tail
-  let tend = cycles/f0
-  delete all
-  if cycles < most + window + tail
-    stop when time > $&tend
-  end
-  resume
+  * settled
 
   echo "pavs_dbm = $pavs"
   echo "settle_cycles = $&settled"

@@ -32,7 +32,7 @@ NEAR_DB = 6.0
 COMPRESS_DECK = ROOT / "benches" / "compress.sp"
 COMPRESS_PROBES = "xdut.xdrv."
 SETTLING_PARAMETERS = re.compile(r"(?m)^\.param f0=\S+ settle=.*$")
-SETTLING_BLOCK = re.compile(r"(?ms)^  \* settle at this drive\n.*?^  \* window and tail.*?^  resume\n")
+SETTLING_BLOCK = re.compile(r"(?ms)^  \* settle at this drive\n.*?^  \* settled\n")
 SETTLING_MARK = "  * settle at this drive\n"
 CARRIER_HZ = 77e9
 # series capacitor that keeps the bench's port networks off the split's DC

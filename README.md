@@ -85,9 +85,11 @@ Stage 2 compresses first at every corner, and stage 1 stays at least 3.7 dB belo
 
 The compress bench runs each of its eight drive levels as an ngspice deck of its own, side by side. A level runs at its drive in chunks of 20 carrier cycles until both stages' mean collector-feed currents have settled: the means over the chunks that end at a third, two thirds and the whole of the run must show the fall that an exponential shows after 3.3 of its time constants, or move by under 0.03%. The settling count therefore follows the bias time constant of each corner and level, at most 1200 cycles. The 40 measured cycles follow. The post script reads each level's time constant again from its record, and withholds op1db where a level's settling count is under three of them, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The model bench settles the levels of its sweeps within 6 dB of their 1 dB points with the same block of the compress deck.
 
+On the extracted core, `make steady` (the same bench with a second window 2.08 ns after the settled one) read a settled OP1dB of 3.98 dBm at slow_hot and 6.89 dBm at tt, and 3.95 and 6.87 dBm in its second window, within 0.03 dB. Their bias time constants were 102 and 173 cycles, and the levels above -30 dBm settled for 340 to 360 and 500 to 580 cycles. The 700-cycle levels of the previous sign-off run read 3.96 and 6.89 dBm at the same corners. slow_hot misses the specification's 6 dBm.
+
 The ballasts hold each unit's mean base current under drive, so stage 2 compresses as a class-A stage of fixed mean current, and the settled OP1dB at slow_hot lies under the specification's 6 dBm. Five common-mode feeds that would let the mean current rise with drive were built and run, and none was kept; they are recorded with their figures in doc/failures.md. The best behavioural one (a gain of 20 on both stages) gained about 2.5 dB at slow_hot, and the best one in transistors 0.3 dB. The row stays listed in signoff/pending.
 
-Stage 2 in four clusters of single instances, each with a ballast of its own, drawn as a 2 by 2 block with star feeds and odd-mode damping, was also built, drawn and retuned until every S-parameter row met on its extraction. Its extracted netlist took about three times the row core's CPU time a carrier cycle, which would have taken the sign-off run with settled levels past CI's two hours, so it is kept apart from this cut (doc/failures.md, doc/design_review.rst).
+Stage 2 in four clusters of single instances, each with a ballast of its own, drawn as a 2 by 2 block with star feeds and odd-mode damping, was also built, drawn and retuned until every S-parameter row met on its extraction. With the default solver its extracted netlist took about three times the row core's CPU time a carrier cycle, and 1.6 times with KLU, and its settled OP1dB at slow_hot was 3.53 dBm on the schematic core against the row core's 4.84 dBm, so it is kept apart from this cut (doc/failures.md, doc/design_review.rst).
 
 ### Crossings
 

@@ -133,7 +133,11 @@ With KLU, every bench that holds the whole driver stopped at fast_cold with "Tra
 
 ## A settling count that follows each level
 
-A settling count fixed at three of slow_hot's time constant was too short at tt and fast_cold, whose time constants are 1.7 and 2.8 times longer, so the bench withheld op1db there. Each level now runs in chunks of 20 cycles until both stage currents have settled. A first rule read the time constant from the ratio of two successive chunks' changes and ran the -18 dBm level at tt to its cap of 1200 cycles, because late chunks whose changes are of the order of the carrier's residue gave ratios near one (time constants of 957 and 1466 cycles, where the post script read 169 and 157 from the same record). The rule now compares the means over the chunks that end at a third, two thirds and the whole of the run, which span the settling so far, and stops once the last third moves by at most exp(-1.1) of the middle third's move, which an exponential reaches after 3.3 time constants, or by under 0.03% of the current. The same levels settled for 580 cycles at tt, 940 to 960 at fast_cold, 340 to 360 at slow_hot and 600 to 700 at slow_cold.
+A settling count fixed at three of slow_hot's time constant was too short at tt and fast_cold, whose time constants are 1.7 and 2.8 times longer, so the bench withheld op1db there. Each level now runs in chunks of 20 cycles until both stage currents have settled. A first rule read the time constant from the ratio of two successive chunks' changes and ran the -18 dBm level at tt to its cap of 1200 cycles, because late chunks whose changes are of the order of the carrier's residue gave ratios near one (time constants of 957 and 1466 cycles, where the post script read 169 and 157 from the same record). The rule now compares the means over the chunks that end at a third, two thirds and the whole of the run, which span the settling so far, and stops once the last third moves by at most exp(-1.1) of the middle third's move, which an exponential reaches after 3.3 time constants, or by under 0.03% of the current. On the extracted core the levels above -30 dBm then settled for 500 to 580 cycles at tt, 800 to 960 at fast_cold, 340 to 360 at slow_hot and 700 to 800 at slow_cold, where the top level, past saturation, ran to the cap.
+
+## Timestep too small at the top level at slow_cold
+
+With KLU and Gear integration at 0.2 ps, the top compression level (4 dBm) at slow_cold stopped after about 140 cycles with "Timestep too small" on a stage-2 unit, and the level's record was lost. The same level completed with the default solver, with Gear at 0.1 ps, and with trapezoidal integration at 0.2 ps. A level whose transient stops short now runs once more from the start with trapezoidal integration, which at tt read the output amplitude within 0.07% and the supply current within 0.3% of Gear's on a 40-cycle level.
 
 ## Carrier in the detector bias
 
