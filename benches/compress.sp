@@ -72,7 +72,8 @@ foreach pavs -30 -18 -14 -11 -8 -5 -1 4
     let going = 1
     while going > 0
       let settled = k*chunk
-      if time[length(time) - 1] < tnext
+      * stopped short of its chunk; the stop itself may fall a rounding short of tnext
+      if time[length(time) - 1] < tnext - chunk/(2*f0)
         let going = 0
         let redo = 1
       end
