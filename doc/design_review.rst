@@ -320,7 +320,7 @@ A reviewer who had no part in the plan read it with the cells and worked cases b
    * - S3
      - Settled levels cost CPU time, and a short gate misses a slow tail.
      - high
-     - Each level settles until its stage currents show 3.3 of their own time constants, the bench's own drift gate and time-constant check, make steady with windows 2.08 ns apart, settled levels in the model bench only within 6 dB of its 1 dB point. The levels run as decks side by side and the long transients use KLU, because a fixed 330 cycles a level, one level after another, took the sign-off run past CI's two hours.
+     - Each level settles until its stage currents show 3.3 of their own time constants, the bench's own drift gate and time-constant check, make steady with windows 2.08 ns apart, and 40-cycle levels in the model bench, whose settled levels took the sign-off run past two hours. The levels run as decks side by side and the long transients use KLU, because a fixed 330 cycles a level, one level after another, took the sign-off run past CI's two hours.
      - Row op1db; make steady; CI's wall time.
      - The levels settled for 340 to 360 cycles at slow_hot, 540 to 580 at tt, 600 to 740 at slow_cold and 940 to 960 at fast_cold on the extracted core. At slow_hot the settled OP1dB was 3.98 dBm and make steady's second window 3.95 dBm. CI's wall time is in the README.
    * - S4

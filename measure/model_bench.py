@@ -27,8 +27,6 @@ DRIVER_RUNS = ("driver_low", "driver_high")
 # currents are, and the drive that each logs
 SWEEPS = {"driver_low": ("xdut.xdrv.", "pavs_dbm"), "driver_high": ("xdut.xdrv.", "pavs_dbm"),
           "stage1": ("xdut.", "pavs_dbm"), "stage2": ("xdut.", "emf_v")}
-# levels from this far under a short sweep's own input 1 dB point settle, and the rest stay short
-NEAR_DB = 6.0
 COMPRESS_DECK = ROOT / "benches" / "compress.sp"
 COMPRESS_PROBES = "xdut.xdrv."
 SETTLING_PARAMETERS = re.compile(r"(?m)^\.param f0=\S+ settle=.*$")
@@ -135,17 +133,6 @@ def settled_levels(folder, name, vectors, drive):
                              f"after a settle of {settle:g}")
         cut.append(clip(data, length / f0))
     return drives, cut, f0, int(cycles), int(max(settles))
-
-
-def settle_from(inputs_db, outputs_db):
-    """Lowest input that settles, NEAR_DB under the sweep's input 1 dB point, or under its top level."""
-    inputs_db = np.asarray(inputs_db, dtype=float)
-    gain = np.asarray(outputs_db, dtype=float) - inputs_db
-    point = inputs_db[-1]
-    if gain[0] - gain.min() >= 1.0:
-        _, _, index, fraction = compression.op1db(inputs_db, outputs_db)
-        point = inputs_db[index - 1] + fraction * (inputs_db[index] - inputs_db[index - 1])
-    return float(point - NEAR_DB)
 
 
 def amplitude(data, vector, f0, cycles):
@@ -272,18 +259,6 @@ def detector_difference(detector, pout, reading, top_dbm, vref):
     return float(np.max(np.abs(predicted - measured))), float(np.max(np.abs(read_model - read_transistors)))
 
 
-def short_sweeps(folder, shared):
-    """Lowest settled drive of each sweep (dBm, or V for stage 2's emf), from its levels run short."""
-    simulate(folder, list(SWEEPS), shared)
-    pavs, pout, _, _ = transistors(folder)
-    driver = settle_from(pavs, pout)
-    drives, _, outputs, _, _, _ = stage_sweep(folder, "stage1", "vout", "pavs_dbm")
-    first = settle_from(drives, 20 * np.log10(outputs))
-    drives, _, outputs, _, _, _ = stage_sweep(folder, "stage2", "vout", "emf_v")
-    second = 10 ** (settle_from(20 * np.log10(drives), 20 * np.log10(outputs)) / 20)
-    return {"driver_low": driver, "driver_high": driver, "stage1": first, "stage2": second}
-
-
 def netlist_files(prefix):
     """The run folder, and signoff's header and netlist with the driver's upper levels written into it."""
     header = environment_path("SIGNOFF_HEADER")
@@ -302,9 +277,9 @@ def run():
     shared.append(folder / "model_ports.spice")
     shared[2].write_text(port_network("second_input", second) + port_network("first_output", first))
 
-    # a short sweep of every level finds where each sweep compresses, then the levels near it settle
-    lowest = short_sweeps(folder / "short", shared)
-    simulate(folder, RUNS, shared, lowest)
+    # every level runs 40 cycles: with the levels near each sweep's compression settled, the model bench's
+    # four corners took the sign-off run past CI's two hours
+    simulate(folder, RUNS, shared)
     settle = max(settled_levels(folder, name, [], drive)[4] for name, (_, drive) in SWEEPS.items())
 
     driver, detector, fits = characterise(folder, first, second)
@@ -318,9 +293,6 @@ def run():
     figures = {
         "op1db_error_db": abs(model_1db - top),
         "settle_longest_cycles": settle,
-        "settle_from_driver_dbm": lowest["driver_low"],
-        "settle_from_stage1_dbm": lowest["stage1"],
-        "settle_from_stage2_v": lowest["stage2"],
         "op1db_model_dbm": model_1db,
         "op1db_transistors_dbm": top,
         "gain_model_db": driver.small_signal_gain_db(),

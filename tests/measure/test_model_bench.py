@@ -178,20 +178,6 @@ def test_sweeps_settle_from_their_lowest_drive(name):
     assert ".param settle_from=100\n" in model_bench.deck_text(name)
 
 
-@pytest.mark.parametrize("knee", [1.2, 2.0])
-def test_settling_starts_six_db_under_the_input_1db_point(knee):
-    stage = Stage(gain=10.0, vsat=1.0, knee=knee)
-    inputs = np.arange(-40.0, 10.0, 0.5)
-    outputs = amplitude_to_dbm(stage.output(dbm_to_wave(inputs)))
-    point, _ = Driver(stage, Stage(gain=1.0, vsat=100.0, knee=2.0)).op1db()
-    assert model_bench.settle_from(inputs, outputs) == pytest.approx(point - 6.0, abs=0.05)
-
-
-def test_settling_of_a_sweep_that_never_compresses_starts_under_its_top():
-    inputs = np.array([-30.0, -20.0, -10.0, -4.0])
-    assert model_bench.settle_from(inputs, inputs + 12.0 - 0.01 * np.arange(4)) == -10.0
-
-
 def test_a_deck_without_its_marks_fails():
     with pytest.raises(model_bench.BenchError, match="mark"):
         model_bench.with_settling("title\n.control\n.endc\n.end\n", "xdut.")

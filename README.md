@@ -24,7 +24,7 @@ The core pa_core (both stages, the mirror bias, both cascode-base biases and the
 
 ## Results
 
-The circuits of this commit are those of the previous commit's sign-off run, so every row but the compression rows comes from that run's `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone, with pa_core extracted from its layout. The compression rows come from `signoff sim signoff/cisdrive77.toml compress -j 4` on a clean clone of this commit, with the settled levels; the bench withholds op1db at the corners whose bias time constant is longer than its settling count allows. model_op1db gives the 40-cycle figures of the previous run, because the model bench with settled levels did not finish within this session, and the whole sign-off run with settled levels was not made in it. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench.
+The compression rows (op1db to pae) come from the compress bench of CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit, with each level settled at its drive for three of its own bias time constants. The other rows come from the previous sign-off run, whose circuits and benches are unchanged, and model_op1db from that run's model bench, whose levels, like this commit's, last 40 cycles. pa_core is extracted from its layout in both. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -40,12 +40,12 @@ The circuits of this commit are those of the previous commit's sign-off run, so 
 | b1_stage2 | at least 0 | 0.16 | 0.183 | 0.142 | 0.141 |
 | bias_loop_pm | at least 45 deg | 66.4 | 82.7 | 57.4 | 47.5 |
 | startup | at most 2 % | 0 | 0 | 0 | 0 |
-| op1db | at least 6 dBm | withheld (7.19) | withheld (3.99) | not finished | not finished |
-| vce_peak | at most 1.5 V | 0.999 | 0.904 | not finished | not finished |
-| vcb_peak | at most 3.5 V | 1.82 | 1.48 | not finished | not finished |
-| dc_power | at most 110 mW | 93.5 |  |  |  |
-| psat | at least 12 dBm (stretch) | 12.84 | 8.65 | not finished | not finished |
-| pae | at least 10 % (stretch) | 14.7 |  |  |  |
+| op1db | at least 6 dBm | 6.89 | 3.98 | 6.14 | 9.31 |
+| vce_peak | at most 1.5 V | 0.998 | 0.904 | 0.945 | 1.05 |
+| vcb_peak | at most 3.5 V | 1.8 | 1.48 | 1.5 | 2.05 |
+| dc_power | at most 110 mW | 92.5 |  |  |  |
+| psat | at least 12 dBm (stretch) | 12.45 | 8.58 | 11.60 | 14.77 |
+| pae | at least 10 % (stretch) | 14.4 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
 | model_op1db | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |
@@ -53,11 +53,10 @@ The circuits of this commit are those of the previous commit's sign-off run, so 
 | row on the extracted core | status |
 |---|---|
 | every row but the three below | met |
-| op1db | withheld at tt and slow_hot in the settled run of 300 cycles, whose bias time constants (176 and 101 cycles) were longer than a third of it; the settled figures were 7.19 and 3.99 dBm, and slow_hot misses the specification's 6 dBm. The deck now settles for 330 cycles. Listed in signoff/pending with the five attempts at a common-mode feed |
+| op1db | missed at slow_hot (3.98 dBm settled, 3.95 dBm in make steady's second window), listed in signoff/pending with the five attempts at a common-mode feed |
 | sense_error | missed at fast_cold (5.84%, and 6.59% on the schematic core), listed in signoff/pending with the three attempts to reduce the sense units' mismatch |
-| psat | stretch, missed at slow_hot (8.65 dBm settled), gates nothing |
+| psat | stretch, missed at slow_hot and slow_cold (8.58 and 11.6 dBm settled), gates nothing |
 
-The compress runs at slow_cold and fast_cold did not finish within this session, so their figures are not given.
 
 The three planted circuit faults of the configuration are run by the same command: tests/faults/feed_bypass_cut.patch is caught by k_driver, tests/faults/stage2_ballast_short.patch (stage 2's ballast drawn 12 um long in place of 32 um, which runs the stage near 44 mA at tt) by dc_power, and tests/faults/sense_pulldown_on_d1.patch stays listed, because the sense row fails without it. On a patched copy with its layout rebuilt, the settled compress bench at tt read 143.3 mW against 110 mW. The slip was 23 um before the levels settled, which read 117.6 mW with 40-cycle levels, and in one model bench run at tt with that slip stage 2's fitted gain rose from 26.6 to 27.3 dB and the model's OP1dB from 9.84 to 10.24 dBm; the model bench was not run on the 12 um slip.
 
@@ -83,7 +82,7 @@ Stage 2 compresses first at every corner, and stage 1 stays at least 3.7 dB belo
 
 ### Compression and the stage bias
 
-The compress bench runs each of its eight drive levels as an ngspice deck of its own, side by side. A level runs at its drive in chunks of 20 carrier cycles until both stages' mean collector-feed currents have settled: the means over the chunks that end at a third, two thirds and the whole of the run must show the fall that an exponential shows after 3.3 of its time constants, or move by under 0.03%. The settling count therefore follows the bias time constant of each corner and level, at most 1200 cycles. The 40 measured cycles follow. The post script reads each level's time constant again from its record, and withholds op1db where a level's settling count is under three of them, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The model bench settles the levels of its sweeps within 6 dB of their 1 dB points with the same block of the compress deck.
+The compress bench runs each of its eight drive levels as an ngspice deck of its own, side by side. A level runs at its drive in chunks of 20 carrier cycles until both stages' mean collector-feed currents have settled: the means over the chunks that end at a third, two thirds and the whole of the run must show the fall that an exponential shows after 3.3 of its time constants, or move by under 0.03%. The settling count therefore follows the bias time constant of each corner and level, at most 1200 cycles. The 40 measured cycles follow. The post script reads each level's time constant again from its record, and withholds op1db where a level's settling count is under three of them, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The model bench's sweeps carry the same block but run 40-cycle levels, because with their levels near compression settled the sign-off run went past CI's two hours (signoff/pending).
 
 On the extracted core, `make steady` (the same bench with a second window 2.08 ns after the settled one) read a settled OP1dB of 3.98 dBm at slow_hot and 6.89 dBm at tt, and 3.95 and 6.87 dBm in its second window, within 0.03 dB. Their bias time constants were 102 and 173 cycles, and the levels above -30 dBm settled for 340 to 360 and 500 to 580 cycles. The 700-cycle levels of the previous sign-off run read 3.96 and 6.89 dBm at the same corners. slow_hot misses the specification's 6 dBm.
 
@@ -116,7 +115,7 @@ Every other row is met at the crossings too. The detector misses at fast_hot_low
 
 ## Bench times
 
-The previous sign-off run, with 40-cycle levels, took 1320 s for the rows and 157 s for the faults of `signoff/cisdrive77.toml` on 8 cores, and CI 26 minutes in all. With settled levels the compress bench runs 340 cycles a level, and with 300 cycles its runs at tt and slow_hot took 40 and 42 minutes on 8 cores shared with the model bench and a fault run; the model bench's settled levels and the dc_power fault's compress run add to the sign-off run, which was not timed in this session.
+The sign-off run with 40-cycle levels took 1320 s for its rows and 157 s for its faults on 8 cores, and CI 26 minutes in all. With every level settled for a fixed 330 cycles, one after another in one deck, CI did not finish within two hours. With the levels settled for their own time constants, run side by side with KLU, the compress bench's four corners ended 15, 29, 39 and 56 minutes into the sign-off run (slow_hot, tt, slow_cold, fast_cold) in CI's run on this machine's 8 cores, shared with the detector's and sense draws. With the model bench's levels near compression settled as well, that run had not reached the faults after 85 minutes and was stopped, so the model bench now runs 40-cycle levels. The whole of CI was not timed on this commit.
 
 ## Commands
 

@@ -60,7 +60,7 @@ Every row of the specification, with its limit, at each corner on the extracted 
 
 ### Extracted core
 
-From the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) of the previous commit, with pa_core extracted from its layout; the circuits are unchanged. The compression rows come from `signoff sim signoff/cisdrive77.toml compress -j 4` with the settled levels on a clean clone of this commit, where the bench withholds op1db at the corners whose bias time constant is longer than its settling count allows. model_op1db was not run with the settled levels; with 40-cycle levels it read 0.449, 0.0825, 0.197 and 0.361 dB.
+The compression rows (op1db to pae) come from the compress bench of CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit, with each level settled at its drive for three of its own bias time constants. The other rows come from the previous sign-off run, whose circuits and benches are unchanged, and model_op1db from that run's model bench, whose levels, like this commit's, last 40 cycles. pa_core is extracted from its layout in both. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -76,12 +76,12 @@ From the whole sign-off run `signoff run signoff/cisdrive77.toml` (the run that 
 | b1_stage2 | at least 0 | 0.16 | 0.183 | 0.142 | 0.141 |
 | bias_loop_pm | at least 45 deg | 66.4 | 82.7 | 57.4 | 47.5 |
 | startup | at most 2 % | 0 | 0 | 0 | 0 |
-| op1db | at least 6 dBm | withheld (7.19) | withheld (3.99) | not finished | not finished |
-| vce_peak | at most 1.5 V | 0.999 | 0.904 | not finished | not finished |
-| vcb_peak | at most 3.5 V | 1.82 | 1.48 | not finished | not finished |
-| dc_power | at most 110 mW | 93.5 |  |  |  |
-| psat | at least 12 dBm (stretch) | 12.84 | 8.65 | not finished | not finished |
-| pae | at least 10 % (stretch) | 14.7 |  |  |  |
+| op1db | at least 6 dBm | 6.89 | 3.98 | 6.14 | 9.31 |
+| vce_peak | at most 1.5 V | 0.998 | 0.904 | 0.945 | 1.05 |
+| vcb_peak | at most 3.5 V | 1.8 | 1.48 | 1.5 | 2.05 |
+| dc_power | at most 110 mW | 92.5 |  |  |  |
+| psat | at least 12 dBm (stretch) | 12.45 | 8.58 | 11.60 | 14.77 |
+| pae | at least 10 % (stretch) | 14.4 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
 | model_op1db | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |

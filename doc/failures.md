@@ -125,7 +125,7 @@ Stage 2 in four clusters of single instances, drawn as a 2 by 2 block with star 
 
 ## Sign-off run past two hours with settled levels
 
-With every compression level settled for a fixed 330 cycles, eight levels one after another in one deck, the dc_power fault's own compress run and the model bench's settled sweeps, the sign-off run did not finish within CI's two hours. Two changes bring it back. The long transients run with ngspice's KLU solver, which gave the same output to 1e-5 at half the CPU time (14.9 s against 31.4 s for a 40-cycle level of the extracted driver at tt). The compress bench became a command that runs each level as a deck of its own beside the others, and the model bench runs its sweeps the same way, so a corner waits for its slowest level and not for the sum of its levels.
+With every compression level settled for a fixed 330 cycles, eight levels one after another in one deck, the dc_power fault's own compress run and the model bench's settled sweeps, the sign-off run did not finish within CI's two hours. Two changes bring it back. The long transients run with ngspice's KLU solver, which gave the same output to 1e-5 at half the CPU time (14.9 s against 31.4 s for a 40-cycle level of the extracted driver at tt). The compress bench became a command that runs each level as a deck of its own beside the others, and the model bench runs its sweeps the same way, so a corner waits for its slowest level and not for the sum of its levels. With the model bench's levels within 6 dB of each sweep's 1 dB point settled too, the model bench, which the sign-off run schedules after the compress bench and the detector and sense draws, had only begun its settled levels 85 minutes into the run, so its sweeps run 40-cycle levels again and that part stays listed in signoff/pending.
 
 ## KLU lost the operating point at fast_cold
 
