@@ -23,10 +23,8 @@ DECKS = ROOT / "benches" / "model"
 # the whole driver's sweep is split in two so that its slow levels near compression run beside the rest
 RUNS = ("driver_high", "driver_low", "stage2", "stage1", "detector", "noise")
 DRIVER_RUNS = ("driver_low", "driver_high")
-# sweeps whose levels near compression settle at their drive as the compress bench's do, where their stage
-# currents are, and the drive that each logs
-SWEEPS = {"driver_low": ("xdut.xdrv.", "pavs_dbm"), "driver_high": ("xdut.xdrv.", "pavs_dbm"),
-          "stage1": ("xdut.", "pavs_dbm"), "stage2": ("xdut.", "emf_v")}
+# sweeps that carry the compress bench's settling block, and where their stage currents are
+SWEEPS = {"driver_low": "xdut.xdrv.", "driver_high": "xdut.xdrv.", "stage1": "xdut.", "stage2": "xdut."}
 COMPRESS_DECK = ROOT / "benches" / "compress.sp"
 COMPRESS_PROBES = "xdut.xdrv."
 SETTLING_PARAMETERS = re.compile(r"(?m)^\.param f0=\S+ settle=.*$")
@@ -81,7 +79,7 @@ def with_settling(text, probes, lowest=None, name="deck"):
 def deck_text(name, lowest=None):
     """A deck's text, with the compress bench's settling where it is a sweep."""
     text = (DECKS / f"{name}.sp").read_text()
-    return with_settling(text, SWEEPS[name][0], lowest, f"{name}.sp") if name in SWEEPS else text
+    return with_settling(text, SWEEPS[name], lowest, f"{name}.sp") if name in SWEEPS else text
 
 
 def simulate(folder, names, shared, lowest=None):
@@ -114,7 +112,7 @@ def levels(folder, name, vectors, drive="pavs_dbm"):
 
 
 def settled_levels(folder, name, vectors, drive):
-    """Levels of a sweep, each cut at the length that its log gives, with their window and longest settle."""
+    """Levels of a sweep, each cut at the length that its log gives, and their window."""
     log = folder / name / f"{name}.log"
     f0 = logged_once(log, "f0_hz")
     cycles = logged_once(log, "window_cycles")
@@ -132,7 +130,7 @@ def settled_levels(folder, name, vectors, drive):
             raise BenchError(f"{name}_{k}.txt holds {recorded:.2f} cycles, its level {length:g} "
                              f"after a settle of {settle:g}")
         cut.append(clip(data, length / f0))
-    return drives, cut, f0, int(cycles), int(max(settles))
+    return drives, cut, f0, int(cycles)
 
 
 def amplitude(data, vector, f0, cycles):
@@ -169,7 +167,7 @@ def port_network(name, impedance):
 
 
 def stage_sweep(folder, name, output, drive):
-    drives, waves, f0, cycles, _ = settled_levels(folder, name, [output], drive)
+    drives, waves, f0, cycles = settled_levels(folder, name, [output], drive)
     outputs = np.array([amplitude(data, output, f0, cycles) for data in waves])
     wave = dbm_to_wave(drives) if drive == "pavs_dbm" else drives
     return drives, wave, outputs, waves, f0, cycles
@@ -225,7 +223,7 @@ def characterise(folder, first, second):
 def transistors(folder):
     pavs, waves, timing = [], [], set()
     for name in DRIVER_RUNS:
-        drives, data, f0, cycles, _ = settled_levels(folder, name, ["vout", "reading", "vref"], "pavs_dbm")
+        drives, data, f0, cycles = settled_levels(folder, name, ["vout", "reading", "vref"], "pavs_dbm")
         timing.add((f0, cycles))
         pavs += list(drives)
         waves += data
@@ -280,7 +278,6 @@ def run():
     # every level runs 40 cycles: with the levels near each sweep's compression settled, the model bench's
     # four corners took the sign-off run past CI's two hours
     simulate(folder, RUNS, shared)
-    settle = max(settled_levels(folder, name, [], drive)[4] for name, (_, drive) in SWEEPS.items())
 
     driver, detector, fits = characterise(folder, first, second)
     pavs, pout, reading, vref = transistors(folder)
@@ -292,7 +289,6 @@ def run():
 
     figures = {
         "op1db_error_db": abs(model_1db - top),
-        "settle_longest_cycles": settle,
         "op1db_model_dbm": model_1db,
         "op1db_transistors_dbm": top,
         "gain_model_db": driver.small_signal_gain_db(),

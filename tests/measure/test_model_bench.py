@@ -166,7 +166,7 @@ def test_sweeps_take_the_compress_bench_s_settling(name):
     assert len(parameters) == 1 and parameters[0] + "\n" in text
     assert "* settling parameters" not in text and text.count("  * settle at this drive\n") == 1
     assert text.count("let fall = exp(-1.1)") == 1 and text.count("resume") == compress.count("resume")
-    probes = model_bench.SWEEPS[name][0]
+    probes = model_bench.SWEEPS[name]
     assert text.count(f"integ(-i(l.{probes}xinter.lwc2))") == 1 and f"i(l.{probes}xout.lwc4)" in text
     if probes != "xdut.xdrv.":
         assert "xdut.xdrv." not in text
