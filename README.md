@@ -24,7 +24,7 @@ The core pa_core (both stages, the mirror bias, both cascode-base biases and the
 
 ## Results
 
-The compression rows (op1db to pae) come from the compress bench of CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit, with each level settled at its drive for three of its own bias time constants. The other rows come from the previous sign-off run, whose circuits and benches are unchanged, and model_op1db from that run's model bench, whose levels, like this commit's, last 40 cycles. pa_core is extracted from its layout in both. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench.
+The compression rows (op1db to pae) come from the compress bench of CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit, with each level settled at its drive for three of its own bias time constants. The other rows come from the previous sign-off run, whose circuits and benches are unchanged, and model_op1db from that run's model bench, which compares the model with its own sweep of 40-cycle levels, as this commit's does. pa_core is extracted from its layout in both. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' 40-cycle OP1dB in the model bench.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -48,12 +48,13 @@ The compression rows (op1db to pae) come from the compress bench of CI's sign-of
 | pae | at least 10 % (stretch) | 14.4 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
-| model_op1db | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |
+| model_op1db, against 40-cycle levels | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |
 
 | row on the extracted core | status |
 |---|---|
-| every row but the three below | met |
+| every row but the four below | met |
 | op1db | missed at slow_hot (3.98 dBm settled, 3.95 dBm in make steady's second window), listed in signoff/pending with the five attempts at a common-mode feed |
+| model_op1db | missed at every corner against the settled OP1dB of the op1db row (2.45 to 3.14 dB against 1 dB), listed in signoff/pending. The sign-off run's row compares with 40-cycle levels and passes |
 | sense_error | missed at fast_cold (5.84%, and 6.59% on the schematic core), listed in signoff/pending with the three attempts to reduce the sense units' mismatch |
 | psat | stretch, missed at slow_hot and slow_cold (8.58 and 11.6 dBm settled), gates nothing |
 
@@ -78,7 +79,7 @@ The model bench of the same run fits the Rapp stages and the detector from singl
 | detector reading, model against transistors, -5 dBm to OP1dB | 2.1 mV (0.18 dB) | 1.3 mV (0.12 dB) | 3.3 mV (0.28 dB) | 5.6 mV (0.18 dB) |
 | detector floor, rms over 1 kHz to 100 GHz | 285 uV | 286 uV | 254 uV | 282 uV |
 
-Stage 2 compresses first at every corner, and stage 1 stays at least 3.7 dB below its own 1 dB point (at slow_hot). The model's records at six temperatures for each process corner (`make records`) stay within 0.80 dB of the transistors' 40-cycle OP1dB.
+Stage 2 compresses first at every corner, and stage 1 stays at least 3.7 dB below its own 1 dB point (at slow_hot). The model's records at six temperatures for each process corner (`make records`) stay within 0.80 dB of the transistors' 40-cycle OP1dB. Against the settled OP1dB of the op1db row the model lies 2.95 dB (tt), 3.14 dB (slow_hot), 2.78 dB (slow_cold) and 2.45 dB (fast_cold) high, because under a continuous carrier the unit ballasts hold each unit's mean base current and the driver compresses earlier than in a 40-cycle level from the quiescent point. model_op1db therefore fails at every corner, and it is listed in signoff/pending.
 
 ### Compression and the stage bias
 
@@ -92,7 +93,7 @@ Stage 2 in four clusters of single instances, each with a ballast of its own, dr
 
 ### Crossings
 
-`make crossings` ran every bench at the three crossings on the circuits of this commit before the compress bench settled its levels, so its op1db, vce_peak, vcb_peak and dc_power figures are 40-cycle ones, with 10 draws of the detector and sense benches.
+`make crossings` ran every bench at the three crossings on the circuits of this commit before the compress bench settled its levels, so its op1db, vce_peak, vcb_peak and dc_power figures are 40-cycle ones that overstate steady drive, with 10 draws of the detector and sense benches.
 
 | row | limit | fast_hot_low | slow_cold_high | tt_hot_low |
 |---|---|---|---|---|
@@ -107,7 +108,7 @@ Stage 2 in four clusters of single instances, each with a ballast of its own, dr
 | detector_error | at most 1.5 dB | 1.63 (worst of 10), missed | 1.44 (worst of 10) | 0.93 (worst of 10) |
 | sense_error | at most 5 % | 4.20 (worst of 10) | 3.94 (worst of 10) | 3.58 (worst of 10) |
 
-Every other row is met at the crossings too. The detector misses at fast_hot_low (3 of 10 draws over 1.5 dB), because V(REF) reads the die about 17 C hot there and the tap divider rises to 0.555 to 0.585, and it stays listed.
+With levels settled at their drive, op1db fails at tt_hot_low, where `signoff sim review/crossings.toml compress --corner tt_hot_low` reads 5.57 dBm on the extracted core (bias time constant 128 cycles, levels settled for up to 440), and it is listed in signoff/pending. The other two crossings were not run with settled levels. Every other row is met at the crossings except the detector, which misses at fast_hot_low (3 of 10 draws over 1.5 dB), because V(REF) reads the die about 17 C hot there and the tap divider rises to 0.555 to 0.585, and it stays listed.
 
 ### Schematic core
 

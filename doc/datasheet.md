@@ -1,6 +1,6 @@
 # cisdrive77 datasheet
 
-cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give 25 dB of gain and 10 dBm of output at 1 dB of compression at typical, into 50 ohm. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die with DC equipment alone.
+cisdrive77 is a 77 GHz single-ended driver for the transmitter of an automotive radar chip on IHP SG13G2. Two npn13G2 cascode stages give 25 dB of gain and about 7 dBm of output at 1 dB of compression at typical, into 50 ohm. The base of each common-base device is held at low impedance by a helper-transistor bias with negative feedback, so the output collector may swing above BVCEO. An emitter-follower envelope detector on the output collector and scaled sense units in both stages are routed by an analog test multiplexer to one pin, so a production tester can screen every die with DC equipment alone.
 
 ```
                   VCC                       VCC
@@ -30,7 +30,7 @@ The core pa_core holds both stages, the mirror bias with its sense units and bot
 | RFOUT | RF out | 50 ohm | to the power amplifier or antenna feed |
 | VCC | supply | 2.375 to 2.625 V | every block |
 | GND | ground | 0 V | chip ground plane |
-| IREF | bias in | 1 mA into the pin, at 1.75 to 1.94 V | reference from the chip's bias block |
+| IREF | bias in | 1 mA into the pin, at 1.75 to 1.94 V at the four corners of Operating point, lower at 125 C with typical or fast transistors | reference from the chip's bias block |
 | ATEST | analog | 0 to VCC | test and monitor bus, one input at a time |
 | TEN_DET, TEN_REF, TEN_S1, TEN_S2 | enables | 0 or VCC, active high | route DET, REF, sense 1 or sense 2 to ATEST, at most one high |
 
@@ -60,7 +60,7 @@ Every row of the specification, with its limit, at each corner on the extracted 
 
 ### Extracted core
 
-The compression rows (op1db to pae) come from the compress bench of CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit, with each level settled at its drive for three of its own bias time constants. The other rows come from the previous sign-off run, whose circuits and benches are unchanged, and model_op1db from that run's model bench, whose levels, like this commit's, last 40 cycles. pa_core is extracted from its layout in both. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' in the model bench.
+The compression rows (op1db to pae) come from the compress bench of CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit, with each level settled at its drive for three of its own bias time constants. The other rows come from the previous sign-off run, whose circuits and benches are unchanged, and model_op1db from that run's model bench, which compares the model with its own sweep of 40-cycle levels, as this commit's does. pa_core is extracted from its layout in both. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' 40-cycle OP1dB in the model bench. Against the settled OP1dB of the op1db row it fails at every corner (see Model).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -84,11 +84,11 @@ The compression rows (op1db to pae) come from the compress bench of CI's sign-of
 | pae | at least 10 % (stretch) | 14.4 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
-| model_op1db | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |
+| model_op1db, against 40-cycle levels | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |
 
 ### Schematic core
 
-From `make schematic`, the same benches with `--schematic` and the same seeds. The detector bench at fast_cold and the model bench at fast_cold were run again after their top and bottom levels were widened, because the schematic core's 31.8 dB of gain at fast_cold left four detector draws short of 1 dB of compression and the model bench's lowest level above -5 dBm of output (`signoff sim signoff/cisdrive77.toml detector --corner fast_cold --schematic --samples 10` and the same for `model`).
+From `make schematic`, the same benches with `--schematic` and the same seeds. It ran before the compress bench settled its levels, so its compression rows (op1db to pae) are 40-cycle figures. The detector bench at fast_cold and the model bench at fast_cold were run again after their top and bottom levels were widened, because the schematic core's 31.8 dB of gain at fast_cold left four detector draws short of 1 dB of compression and the model bench's lowest level above -5 dBm of output (`signoff sim signoff/cisdrive77.toml detector --corner fast_cold --schematic --samples 10` and the same for `model`).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ From `make schematic`, the same benches with `--schematic` and the same seeds. T
 | pae (stretch) | at least 10 % | 16.8 | | | |
 | detector_error | at most 1.5 dB | 0.74 | 0.73 | 0.98 | 0.89 |
 | sense_error | at most 5 % | 4.07 | 3.09 | 3.53 | 6.59, missed |
-| model_op1db | at most 1 dB | 0.04 | 0.24 | 0.23 | 0.49 |
+| model_op1db, against 40-cycle levels | at most 1 dB | 0.04 | 0.24 | 0.23 | 0.49 |
 
 On the schematic the sense row misses at fast_cold (sample 4, stage 1), which the extracted core misses too (5.84%, sample 1). It is listed in the project's open items with the three attempts to reduce the sense units' mismatch. The least bias-loop margin, 48.6 deg at fast_cold (the mirror helper), meets the row but not the 55 deg aimed at.
 
@@ -128,11 +128,11 @@ The op1db row starts each 40-cycle level at the quiescent point, while the unit 
 | slow_cold | 9.09 dBm | 6.16 dBm | 2.93 dB | 11.69 dBm | 95.7 mW | 87.1 mW | 0.024 dB |
 | fast_cold | 11.45 dBm | 9.99 dBm | 1.46 dB | 14.79 dBm | 117.2 mW | 106.6 mW | 0.029 dB |
 
-The steady OP1dB at slow_hot (3.96 dBm) is below the specification's 6 dBm. The op1db row, which reads 40-cycle levels, does not show this, and the gap is listed in the project's open items. Three long levels still drift by 0.020 to 0.029 dB over their last 100 cycles, at or just over the 0.02 dB that `make steady` takes as settled, so the target ended with its failure status, and those figures may fall by a few hundredths of a dB more.
+The steady OP1dB at slow_hot (3.96 dBm) is below the specification's 6 dBm. The op1db row now reads settled levels and fails at slow_hot, as listed. Three long levels still drift by 0.020 to 0.029 dB over their last 100 cycles, at or just over the 0.02 dB that `make steady` takes as settled, so the target ended with its failure status, and those figures may fall by a few hundredths of a dB more.
 
 ### Crossings
 
-From `make crossings` on the extracted core, every bench once and the detector and sense benches with 10 draws.
+From `make crossings` on the extracted core, every bench once and the detector and sense benches with 10 draws. It ran before the compress bench settled its levels, so the op1db, vce_peak, vcb_peak, dc_power, psat and pae cells are 40-cycle figures that overstate steady drive.
 
 | row | limit | fast_hot_low | slow_cold_high | tt_hot_low |
 |---|---|---|---|---|
@@ -151,7 +151,7 @@ From `make crossings` on the extracted core, every bench once and the detector a
 | detector_error | at most 1.5 dB | 1.63, missed | 1.44 | 0.93 |
 | sense_error | at most 5 % | 4.20 | 3.94 | 3.58 |
 
-The detector misses at fast_hot_low, where 3 of the 10 draws exceed 1.5 dB. V(REF) reads the die about 17 C hot there, and the tap divider rises to 0.555 to 0.585 against the law's 0.512. It is listed in the project's open items.
+With levels settled at their drive, op1db fails at tt_hot_low, where `signoff sim review/crossings.toml compress --corner tt_hot_low` reads 5.57 dBm on the extracted core. The other two crossings were not run with settled levels. The detector misses at fast_hot_low, where 3 of the 10 draws exceed 1.5 dB. V(REF) reads the die about 17 C hot there, and the tap divider rises to 0.555 to 0.585 against the law's 0.512. It is listed in the project's open items.
 
 ## Curves
 
@@ -181,7 +181,7 @@ The detector reading R = V(DET) - V(REF) is read at ATEST in two steps, REF once
 
 ## Model
 
-The Python model in `model/` predicts the driver's OP1dB and the detector's reading at one corner from single-block runs at that corner. The command bench `model` (`measure/model_bench.py`) makes those runs on the extracted core through the kit's corner header, fits the model, runs the whole driver's compression on the same netlist, and prints the model against the transistors. The row model_op1db holds the difference in OP1dB to 1 dB at every corner.
+The Python model in `model/` predicts the driver's OP1dB and the detector's reading at one corner from single-block runs at that corner. The command bench `model` (`measure/model_bench.py`) makes those runs on the extracted core through the kit's corner header, fits the model, runs the whole driver's compression on the same netlist, and prints the model against the transistors. The model matches the 40-cycle sweep within 0.45 dB but lies 2.45 to 3.14 dB above the settled OP1dB of the op1db row, so model_op1db fails at every corner.
 
 ### Equations
 
@@ -209,7 +209,7 @@ From the model bench of the sign-off run `signoff run signoff/cisdrive77.toml` o
 |---|---|---|---|---|
 | OP1dB, model | 9.84 dBm | 7.12 dBm | 8.92 dBm | 11.76 dBm |
 | OP1dB, transistors | 10.29 dBm | 7.04 dBm | 9.12 dBm | 11.40 dBm |
-| op1db_error_db (row model_op1db, at most 1 dB) | 0.45 dB | 0.08 dB | 0.20 dB | 0.36 dB |
+| op1db_error_db against the 40-cycle sweep (row model_op1db, at most 1 dB) | 0.45 dB | 0.08 dB | 0.20 dB | 0.36 dB |
 | small-signal gain, model | 25.6 dB | 16.0 dB | 24.0 dB | 29.7 dB |
 | small-signal gain, transistors | 25.2 dB | 15.9 dB | 23.6 dB | 29.7 dB |
 | stage 1 output below its own 1 dB point, at the driver's OP1dB | 9.9 dB | 3.7 dB | 6.1 dB | 13.4 dB |
@@ -323,7 +323,7 @@ Each corner's draws, as mean (min to max) and sigma:
 | det_zero_mv, mV | 0.02 (-3.43 to 3.26), 1.56 | 0.03 (-4.52 to 4.29), 2.06 | 0.01 (-2.77 to 2.61), 1.26 | 0.02 (-2.65 to 2.53), 1.21 |
 | idd_rest_ma, mA | 2.941 (2.419 to 3.532), 0.267 | 2.774 (2.386 to 3.222), 0.205 | 2.507 (2.053 to 3.026), 0.233 | 3.355 (2.527 to 4.434), 0.447 |
 
-The windows hold at any of the four corners, so they are wide. REF alone moves from 0.70 V at slow_hot to 0.85 V at fast_cold, because it reads the die's temperature. From die to die at one corner, the sense readings spread with a sigma of 2.0% (sense 2 at slow_hot) to 4.4% (sense 1 at fast_cold), and the supply current with a sigma of 1.5% (slow_hot) to 2.9% (fast_cold). A tester that works at one known temperature and supply could use narrower windows from draws at that condition. Those draws were not run.
+The windows hold at any of the four corners, so they are wide. They are meant for a die tested at room temperature. Only slow transistors are hot among the four corners, so a typical or fast die tested hot reads iref_pin_v below its window (1.612 V for a typical die and 1.519 V for a fast one at 125 C and 2.375 V, against a window that starts at 1.727 V, from `signoff sim review/crossings.toml tester --corner tt_hot_low,fast_hot_low`), and a hot test needs windows from draws at its own temperature. REF alone moves from 0.70 V at slow_hot to 0.85 V at fast_cold, because it reads the die's temperature. From die to die at one corner, the sense readings spread with a sigma of 2.0% (sense 2 at slow_hot) to 4.4% (sense 1 at fast_cold), and the supply current with a sigma of 1.5% (slow_hot) to 2.9% (fast_cold). A tester that works at one known temperature and supply could use narrower windows from draws at that condition. Those draws were not run.
 
 ### Die-defect screen
 
