@@ -24,7 +24,7 @@ The core pa_core (both stages, the mirror bias, both cascode-base biases and the
 
 ## Results
 
-The compression rows (op1db to pae) come from the compress bench of CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit, with each level settled at its drive for three of its own bias time constants. The other rows come from the previous sign-off run, whose circuits and benches are unchanged, and model_op1db from that run's model bench, which compares the model with its own sweep of 40-cycle levels, as this commit's does. pa_core is extracted from its layout in both. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' 40-cycle OP1dB in the model bench.
+Every row comes from CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit's circuits and benches, with pa_core extracted from its layout. The compress bench settles each level at its drive for three of its own bias time constants, and model_op1db compares the model with the model bench's own sweep of 40-cycle levels. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' 40-cycle OP1dB in the model bench.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -48,38 +48,36 @@ The compression rows (op1db to pae) come from the compress bench of CI's sign-of
 | pae | at least 10 % (stretch) | 14.4 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
-| model_op1db, against 40-cycle levels | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |
+| model_op1db, against 40-cycle levels | at most 1 dB | 0.249 | 0.904 | 0.549 | 0.896 |
 
 | row on the extracted core | status |
 |---|---|
 | every row but the four below | met |
 | op1db | missed at slow_hot (3.98 dBm settled, 3.95 dBm in make steady's second window), listed in signoff/pending with the five attempts at a common-mode feed |
-| model_op1db | missed at every corner against the settled OP1dB of the op1db row (2.45 to 3.14 dB against 1 dB), listed in signoff/pending. The sign-off run's row compares with 40-cycle levels and passes |
+| model_op1db | missed at every corner against the settled OP1dB of the op1db row (2.25 to 3.13 dB against 1 dB), listed in signoff/pending. The sign-off run's row compares with 40-cycle levels and passes |
 | sense_error | missed at fast_cold (5.84%, and 6.59% on the schematic core), listed in signoff/pending with the three attempts to reduce the sense units' mismatch |
 | psat | stretch, missed at slow_hot and slow_cold (8.58 and 11.6 dBm settled), gates nothing |
 
 
-The three planted circuit faults of the configuration are run by the same command: tests/faults/feed_bypass_cut.patch is caught by k_driver, tests/faults/stage2_ballast_short.patch (stage 2's ballast drawn 12 um long in place of 32 um, which runs the stage near 44 mA at tt) by dc_power, and tests/faults/sense_pulldown_on_d1.patch stays listed, because the sense row fails without it. On a patched copy with its layout rebuilt, the settled compress bench at tt read 143.3 mW against 110 mW. The slip was 23 um before the levels settled, which read 117.6 mW with 40-cycle levels, and in one model bench run at tt with that slip stage 2's fitted gain rose from 26.6 to 27.3 dB and the model's OP1dB from 9.84 to 10.24 dBm; the model bench was not run on the 12 um slip.
+The three planted circuit faults of the configuration are run by the same command: tests/faults/feed_bypass_cut.patch is caught by k_driver, tests/faults/stage2_ballast_short.patch (stage 2's ballast drawn 12 um long in place of 32 um, which runs the stage near 44 mA at tt) by dc_power, and tests/faults/sense_pulldown_on_d1.patch stays listed, because the sense row fails without it. On a patched copy with its layout rebuilt, the settled compress bench at tt read 143.3 mW against 110 mW. The slip was 23 um before the levels settled, which read 117.6 mW with 40-cycle levels, and in one run at tt of the earlier model bench, whose sweep ran its levels one after another, with that slip stage 2's fitted gain rose from 26.6 to 27.3 dB and the model's OP1dB from 9.84 to 10.24 dBm; the model bench was not run on the 12 um slip.
 
 `signoff run signoff/pa_core.toml` ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck (10 s), LVS matched (2 s), extraction with capacitance only (2 s), and s21_core of 16.3 dB at slow_hot, its worst corner. pa_core measures 569.6 by 155.2 um (0.088 mm2) and carries 1539 fF of wiring capacitance. Its planted fault (tests/faults/sense_via_high.patch) is caught by DRC.
 
 ### Model
 
-These figures come from the previous sign-off run, whose model bench and compress bench used 40-cycle levels.
-
-The model bench of the same run fits the Rapp stages and the detector from single-block runs at each corner and compares them with the whole driver's 40-cycle compression (model against extracted transistors):
+The model bench of the same sign-off run fits the Rapp stages and the detector from single-block runs at each corner and compares them with the whole driver's 40-cycle compression (model against extracted transistors):
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| OP1dB, model | 9.84 dBm | 7.12 dBm | 8.92 dBm | 11.76 dBm |
-| OP1dB, transistors (model bench) | 10.29 dBm | 7.04 dBm | 9.12 dBm | 11.40 dBm |
-| small-signal gain, model / transistors | 25.6 / 25.2 dB | 16.0 / 15.9 dB | 24.0 / 23.6 dB | 29.7 / 29.7 dB |
-| stage 1 back-off at the driver's OP1dB | 9.9 dB | 3.7 dB | 6.1 dB | 13.4 dB |
-| stage 2 back-off at the driver's OP1dB | 0.19 dB | 1.34 dB | 0.45 dB | 0.04 dB |
-| detector reading, model against transistors, -5 dBm to OP1dB | 2.1 mV (0.18 dB) | 1.3 mV (0.12 dB) | 3.3 mV (0.28 dB) | 5.6 mV (0.18 dB) |
+| OP1dB, model | 9.73 dBm | 7.11 dBm | 8.68 dBm | 11.56 dBm |
+| OP1dB, transistors (model bench) | 9.48 dBm | 6.21 dBm | 8.13 dBm | 10.67 dBm |
+| small-signal gain, model / transistors | 24.5 / 24.2 dB | 14.9 / 14.8 dB | 22.7 / 22.4 dB | 29.0 / 29.0 dB |
+| stage 1 back-off at the driver's OP1dB | 9.3 dB | 3.4 dB | 5.5 dB | 12.7 dB |
+| stage 2 back-off at the driver's OP1dB | 0.20 dB | 1.41 dB | 0.54 dB | 0.05 dB |
+| detector reading, model against transistors, -5 dBm to OP1dB | 14.5 mV (0.24 dB) | 14.1 mV (0.37 dB) | 5.9 mV (0.22 dB) | 4.8 mV (0.23 dB) |
 | detector floor, rms over 1 kHz to 100 GHz | 285 uV | 286 uV | 254 uV | 282 uV |
 
-Stage 2 compresses first at every corner, and stage 1 stays at least 3.7 dB below its own 1 dB point (at slow_hot). The model's records at six temperatures for each process corner (`make records`) stay within 0.80 dB of the transistors' 40-cycle OP1dB. Against the settled OP1dB of the op1db row the model lies 2.95 dB (tt), 3.14 dB (slow_hot), 2.78 dB (slow_cold) and 2.45 dB (fast_cold) high, because under a continuous carrier the unit ballasts hold each unit's mean base current and the driver compresses earlier than in a 40-cycle level from the quiescent point. model_op1db therefore fails at every corner, and it is listed in signoff/pending.
+Stage 2 compresses first at every corner, and stage 1 stays at least 3.4 dB below its own 1 dB point (at slow_hot). The model's records at six temperatures for each process corner (`make records`, run with an earlier model bench) stay within 0.80 dB of the transistors' 40-cycle OP1dB. Against the settled OP1dB of the op1db row the model lies 2.83 dB (tt), 3.13 dB (slow_hot), 2.54 dB (slow_cold) and 2.25 dB (fast_cold) high, because under a continuous carrier the unit ballasts hold each unit's mean base current and the driver compresses earlier than in a 40-cycle level from the quiescent point. model_op1db therefore fails at every corner, and it is listed in signoff/pending.
 
 ### Compression and the stage bias
 
@@ -116,7 +114,7 @@ With levels settled at their drive, op1db fails at tt_hot_low, where `signoff si
 
 ## Bench times
 
-The sign-off run with 40-cycle levels took 1320 s for its rows and 157 s for its faults on 8 cores, and CI 26 minutes in all. With every level settled for a fixed 330 cycles, one after another in one deck, CI did not finish within two hours. With the levels settled for their own time constants, run side by side with KLU, the compress bench's four corners ended 15, 29, 39 and 56 minutes into the sign-off run (slow_hot, tt, slow_cold, fast_cold) in CI's run on this machine's 8 cores, shared with the detector's and sense draws. With the model bench's levels near compression settled as well, that run had not reached the faults after 85 minutes and was stopped, so the model bench now runs 40-cycle levels. The whole of CI was not timed on this commit.
+The sign-off run with 40-cycle levels took 1320 s for its rows and 157 s for its faults on 8 cores, and CI 26 minutes in all. With every level settled for a fixed 330 cycles, one after another in one deck, CI did not finish within two hours. With the levels settled for their own time constants, run side by side with KLU, the compress bench's four corners ended 15, 29, 39 and 56 minutes into the sign-off run (slow_hot, tt, slow_cold, fast_cold) in CI's run on this machine's 8 cores, shared with the detector's and sense draws. With the model bench's levels near compression settled as well, that run had not reached the faults after 85 minutes and was stopped, so the model bench now runs 40-cycle levels. With 40-cycle levels in the model bench, `make test` took 3567 s in CI's run of the present circuits and benches on a clean clone on this machine's 8 cores, 3078 s of it the spec check and 358 s the faults.
 
 ## Commands
 

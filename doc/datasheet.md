@@ -60,7 +60,7 @@ Every row of the specification, with its limit, at each corner on the extracted 
 
 ### Extracted core
 
-The compression rows (op1db to pae) come from the compress bench of CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit, with each level settled at its drive for three of its own bias time constants. The other rows come from the previous sign-off run, whose circuits and benches are unchanged, and model_op1db from that run's model bench, which compares the model with its own sweep of 40-cycle levels, as this commit's does. pa_core is extracted from its layout in both. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' 40-cycle OP1dB in the model bench. Against the settled OP1dB of the op1db row it fails at every corner (see Model).
+Every row comes from CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit's circuits and benches, with pa_core extracted from its layout. The compress bench settles each level at its drive for three of its own bias time constants, and model_op1db compares the model with the model bench's own sweep of 40-cycle levels. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' 40-cycle OP1dB in the model bench. Against the settled OP1dB of the op1db row it fails at every corner (see Model).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The compression rows (op1db to pae) come from the compress bench of CI's sign-of
 | pae | at least 10 % (stretch) | 14.4 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
-| model_op1db, against 40-cycle levels | at most 1 dB | 0.449 | 0.0825 | 0.197 | 0.361 |
+| model_op1db, against 40-cycle levels | at most 1 dB | 0.249 | 0.904 | 0.549 | 0.896 |
 
 ### Schematic core
 
@@ -181,7 +181,7 @@ The detector reading R = V(DET) - V(REF) is read at ATEST in two steps, REF once
 
 ## Model
 
-The Python model in `model/` predicts the driver's OP1dB and the detector's reading at one corner from single-block runs at that corner. The command bench `model` (`measure/model_bench.py`) makes those runs on the extracted core through the kit's corner header, fits the model, runs the whole driver's compression on the same netlist, and prints the model against the transistors. The model matches the 40-cycle sweep within 0.45 dB but lies 2.45 to 3.14 dB above the settled OP1dB of the op1db row, so model_op1db fails at every corner.
+The Python model in `model/` predicts the driver's OP1dB and the detector's reading at one corner from single-block runs at that corner. The command bench `model` (`measure/model_bench.py`) makes those runs on the extracted core through the kit's corner header, fits the model, runs the whole driver's compression on the same netlist, and prints the model against the transistors. The model matches the 40-cycle sweep within 0.90 dB but lies 2.25 to 3.13 dB above the settled OP1dB of the op1db row, so model_op1db fails at every corner.
 
 ### Equations
 
@@ -203,27 +203,27 @@ m is the collector's amplitude per volt at RFOUT, from the lowest level of stage
 
 ### Model against the transistors
 
-From the model bench of the sign-off run `signoff run signoff/cisdrive77.toml` on the extracted core. The transistors' OP1dB is the same bench's own 40-cycle sweep of the whole driver, with twelve levels from -40 to +4 dBm run in two parts side by side, and the model's is read from its continuous curve.
+From the model bench of the sign-off run `signoff run signoff/cisdrive77.toml` on the extracted core. The transistors' OP1dB is the same bench's own 40-cycle sweep of the whole driver, twelve levels from -40 to +4 dBm, each a deck of its own that starts at the quiescent point, run side by side. The model's is read from its continuous curve.
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| OP1dB, model | 9.84 dBm | 7.12 dBm | 8.92 dBm | 11.76 dBm |
-| OP1dB, transistors | 10.29 dBm | 7.04 dBm | 9.12 dBm | 11.40 dBm |
-| op1db_error_db against the 40-cycle sweep (row model_op1db, at most 1 dB) | 0.45 dB | 0.08 dB | 0.20 dB | 0.36 dB |
-| small-signal gain, model | 25.6 dB | 16.0 dB | 24.0 dB | 29.7 dB |
-| small-signal gain, transistors | 25.2 dB | 15.9 dB | 23.6 dB | 29.7 dB |
-| stage 1 output below its own 1 dB point, at the driver's OP1dB | 9.9 dB | 3.7 dB | 6.1 dB | 13.4 dB |
-| stage 2 output below its own 1 dB point, at the driver's OP1dB | 0.19 dB | 1.34 dB | 0.45 dB | 0.04 dB |
-| stage 1 compression at the driver's OP1dB | 0.07 dB | 0.34 dB | 0.15 dB | 0.02 dB |
-| stage 2 compression at the driver's OP1dB | 0.93 dB | 0.66 dB | 0.85 dB | 0.98 dB |
+| OP1dB, model | 9.73 dBm | 7.11 dBm | 8.68 dBm | 11.56 dBm |
+| OP1dB, transistors | 9.48 dBm | 6.21 dBm | 8.13 dBm | 10.67 dBm |
+| op1db_error_db against the 40-cycle sweep (row model_op1db, at most 1 dB) | 0.25 dB | 0.90 dB | 0.55 dB | 0.90 dB |
+| small-signal gain, model | 24.5 dB | 14.9 dB | 22.7 dB | 29.0 dB |
+| small-signal gain, transistors | 24.2 dB | 14.8 dB | 22.4 dB | 29.0 dB |
+| stage 1 output below its own 1 dB point, at the driver's OP1dB | 9.3 dB | 3.4 dB | 5.5 dB | 12.7 dB |
+| stage 2 output below its own 1 dB point, at the driver's OP1dB | 0.20 dB | 1.41 dB | 0.54 dB | 0.05 dB |
+| stage 1 compression at the driver's OP1dB | 0.07 dB | 0.37 dB | 0.18 dB | 0.03 dB |
+| stage 2 compression at the driver's OP1dB | 0.93 dB | 0.63 dB | 0.82 dB | 0.97 dB |
 | stage 1's output and stage 2's input impedance at the split, magnitude | 6.7 / 2.6 ohm | 2.9 / 3.0 ohm | 3.1 / 2.8 ohm | 20.1 / 2.1 ohm |
-| worst Rapp fit residual, stage 1 / stage 2 | 0.12 / 0.14 dB | 0.05 / 0.03 dB | 0.14 / 0.11 dB | 0.14 / 0.12 dB |
-| detector reading, model against transistors, -5 dBm to OP1dB | 2.1 mV | 1.3 mV | 3.3 mV | 5.6 mV |
-| the same through the tester's law | 0.18 dB | 0.12 dB | 0.28 dB | 0.18 dB |
+| worst Rapp fit residual, stage 1 / stage 2 | 0.11 / 0.14 dB | 0.05 / 0.03 dB | 0.12 / 0.11 dB | 0.12 / 0.11 dB |
+| detector reading, model against transistors, -5 dBm to OP1dB | 14.5 mV | 14.1 mV | 5.9 mV | 4.8 mV |
+| the same through the tester's law | 0.24 dB | 0.37 dB | 0.22 dB | 0.23 dB |
 | detector floor, rms | 285 uV | 286 uV | 254 uV | 282 uV |
 | the floor as a power error at -5 dBm | 0.04 dB | 0.05 dB | 0.03 dB | 0.03 dB |
 
-Stage 2 sets the driver's OP1dB at every corner. Stage 1 is backed off by at least 3.7 dB (slow_hot), as the stage sizing intended. The stages' compression adds to exactly 1 dB at the driver's OP1dB, because both are Rapp curves in cascade. The model's small-signal gain sits up to 0.4 dB above the transistors' (tt and slow_cold). The single-stage runs terminate the split with each side's impedance at the carrier alone, so the harmonics there see another load than in the driver, but that cause was not separated from others by a run.
+Stage 2 sets the driver's OP1dB at every corner. Stage 1 is backed off by at least 3.4 dB (slow_hot), as the stage sizing intended. The stages' compression adds to exactly 1 dB at the driver's OP1dB, because both are Rapp curves in cascade. The model's small-signal gain sits up to 0.4 dB above the transistors' (tt and slow_cold). The single-stage runs terminate the split with each side's impedance at the carrier alone, so the harmonics there see another load than in the driver, but that cause was not separated from others by a run.
 
 The fitted parameters at each corner are in Records.
 
