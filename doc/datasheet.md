@@ -60,7 +60,7 @@ Every row of the specification, with its limit, at each corner on the extracted 
 
 ### Extracted core
 
-Every row comes from CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit's circuits and benches, with pa_core extracted from its layout. The compress bench settles each level at its drive for three of its own bias time constants, and model_op1db compares the model with the model bench's own sweep of 40-cycle levels. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' 40-cycle OP1dB in the model bench. Against the settled OP1dB of the op1db row it fails at every corner (see Model).
+Every row comes from CI's sign-off run `signoff run signoff/cisdrive77.toml` (the run that `make test` makes) on a clean clone of this commit's circuits and benches, with pa_core extracted from its layout. The compress bench settles each level at its drive for three of its own bias time constants. A mismatch row gives the worst of its 10 draws at that corner. Every row is simulated on the transistors except model_op1db, which is the model's OP1dB against the transistors' 40-cycle OP1dB in the model bench. Against the settled OP1dB of the op1db row it fails at every corner (see Model).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
