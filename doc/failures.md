@@ -166,3 +166,7 @@ The schematic core has 31.8 dB of gain at fast_cold, 2 dB more than the extracte
 ## Model bench at the end of the sign-off run
 
 The sign-off run schedules the model bench after every other row's bench, and its four corners took 440 to 700 s on one thread each, so `make test` took 1890 s. The bench's decks share no results, so they now run side by side, each in a folder of its own, with the whole driver's sweep split into its low and its high levels. Run alone at fast_cold, the bench now takes 3.6 minutes and prints the same figures, where its decks one after another took 11.6 minutes in the sign-off run beside the other three corners.
+
+## Riser at the least space beside a capacitor plate
+
+A Metal5 riser passing between two of a row's coupling capacitors stood 0.21 um from the capacitor's Metal5 plate, the least Metal5 space. Plate (7.5 um) and riser (1.2 um) are both wider than 0.39 um and run side by side for 7.5 um, where the kit's rule M5.e asks for 0.24 um. The kit's KLayout decks, as the sign-off runs them, reported nothing there. A space check of 0.24 um over parallel runs of more than 1 um on every metal, run with KLayout's Python module, found this one place. Fix: the risers keep 0.24 um from the plates, which moves them 30 nm, and the same check finds no such place on any metal.
