@@ -94,7 +94,7 @@ The first cut was reviewed by reading its cells, benches and waveforms, by recom
      - medium
      - The stability benches sweep at 50 MHz from 60 to 95 GHz and at 250 MHz elsewhere, the post script refuses a coarser sweep, and 2 kohm at RFOUT gives the output port some loss below the band. The common-base base wire, now modelled, made stage 2 regenerative, which the cascode-base bias's capacitance moved behind 5.8 ohm cured.
      - Rows k and B1 of each stage and of the driver, on the extracted core.
-     - On the extracted core (CI's sign-off run): the least k is 7.29 for the driver, 1.49 for stage 1 and 1.40 for stage 2 (all at fast_cold), and the least B1 is 0.118. Stage 1 needed two more bypass units at its join (xbj1a, xbj1b in the driver) to reach k of 1.5 at fast_cold, where it read 0.89 with the first estimate of its base wire.
+     - On the extracted core (CI's sign-off run): the least k is 7.29 for the driver, 1.50 for stage 1 and 1.40 for stage 2 (all at fast_cold), and the least B1 is 0.118. Stage 1 needed two more bypass units at its join (xbj1a, xbj1b in the driver) to reach k of 1.5 at fast_cold, where it read 0.89 with the first estimate of its base wire.
    * - V4
      - ``.ci/run`` with only the system folders on PATH and an empty HOME: pip refuses to install into Debian's own Python.
      - medium

@@ -65,26 +65,26 @@ Every row comes from CI's sign-off run `signoff run signoff/cisdrive77.toml` (th
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | function_tt | at least 12 dB | 24.9 |  |  |  |
-| function | at least 12 dB | 24.9 | 15.9 | 23.5 | 29.3 |
+| function | at least 12 dB | 24.9 | 15.9 | 23.4 | 29.3 |
 | s21 | at least 12 dB | 25.1 | 16.3 | 23.9 | 29.7 |
 | s11 | at most -8 dB | -19.3 | -11.6 | -10.4 | -10.3 |
-| k_driver | at least 1 | 23.4 | 62.8 | 27.3 | 7.29 |
+| k_driver | at least 1 | 23.3 | 62.8 | 27.3 | 7.29 |
 | b1_driver | at least 0 | 0.176 | 0.243 | 0.152 | 0.121 |
-| k_stage1 | at least 1 | 3.54 | 6.19 | 4.27 | 1.49 |
+| k_stage1 | at least 1 | 3.54 | 6.2 | 4.27 | 1.5 |
 | b1_stage1 | at least 0 | 0.119 | 0.123 | 0.119 | 0.118 |
 | k_stage2 | at least 1 | 2.2 | 3.45 | 2.19 | 1.4 |
 | b1_stage2 | at least 0 | 0.16 | 0.183 | 0.142 | 0.141 |
 | bias_loop_pm | at least 45 deg | 66.4 | 82.7 | 57.4 | 47.5 |
 | startup | at most 2 % | 0 | 0 | 0 | 0 |
-| op1db | at least 6 dBm | 6.89 | 3.98 | 6.14 | 9.31 |
+| op1db | at least 6 dBm | 6.89 | 3.97 | 6.14 | 9.32 |
 | vce_peak | at most 1.5 V | 0.998 | 0.904 | 0.945 | 1.05 |
 | vcb_peak | at most 3.5 V | 1.8 | 1.48 | 1.5 | 2.05 |
 | dc_power | at most 110 mW | 92.5 |  |  |  |
-| psat | at least 12 dBm (stretch) | 12.45 | 8.58 | 11.60 | 14.77 |
+| psat | at least 12 dBm (stretch) | 12.45 | 8.58 | 11.56 | 14.77 |
 | pae | at least 10 % (stretch) | 14.4 |  |  |  |
 | detector_error | at most 1.5 dB | 0.797 (worst of 10) | 0.801 (worst of 10) | 0.985 (worst of 10) | 0.962 (worst of 10) |
 | sense_error | at most 5 % | 3.67 (worst of 10) | 2.66 (worst of 10) | 3.01 (worst of 10) | 5.84 (worst of 10) |
-| model_op1db, against 40-cycle levels | at most 1 dB | 0.249 | 0.904 | 0.549 | 0.896 |
+| model_op1db, against 40-cycle levels | at most 1 dB | 0.250 | 0.905 | 0.551 | 0.898 |
 
 ### Schematic core
 
@@ -208,7 +208,7 @@ From the model bench of the sign-off run `signoff run signoff/cisdrive77.toml` o
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | OP1dB, model | 9.73 dBm | 7.11 dBm | 8.68 dBm | 11.56 dBm |
-| OP1dB, transistors | 9.48 dBm | 6.21 dBm | 8.13 dBm | 10.67 dBm |
+| OP1dB, transistors | 9.48 dBm | 6.20 dBm | 8.13 dBm | 10.67 dBm |
 | op1db_error_db against the 40-cycle sweep (row model_op1db, at most 1 dB) | 0.25 dB | 0.90 dB | 0.55 dB | 0.90 dB |
 | small-signal gain, model | 24.5 dB | 14.9 dB | 22.7 dB | 29.0 dB |
 | small-signal gain, transistors | 24.2 dB | 14.8 dB | 22.4 dB | 29.0 dB |
