@@ -451,9 +451,8 @@ def stage(spec, x0):
 
     # risers: sense strap, dump bases, bypass top and bottom plates
     # a riser on Metal5 passes the row between the units' capacitors, and clear of the upper row:
-    # half a capacitor, its plate's 0.6 um beyond it, 0.24 um (the Metal5 space beside a line wider
-    # than 0.39 um over a run of more than 1 um, which both plate and riser are) and half the riser
-    edge = COUPLING / 2 + 0.6 + 0.24 + 0.6
+    # half a capacitor, its plate's 0.6 um beyond it, 0.24 um (M5.e: plate and riser are both wide) and half the riser
+    edge = COUPLING / 2 + 0.6 + 0.24 + HALF["Metal5"]
     gaps = [a + edge + 0.5 * k for a, b in zip(centres, centres[1:]) if b - a < 2 * PITCH * m
             for k in range(int((b - a - 2 * edge) / 0.5) + 1)] + [lo - 2.0]
     blocked = [(a - 1.5, b + 1.5) for a, b in bypass] + [(cx - TAB - 2.2, end + TAB + 2.2) for cx, end in cascodes]
