@@ -53,7 +53,7 @@ Every row comes from CI's sign-off run `signoff run signoff/cisdrive77.toml` (th
 | row on the extracted core | status |
 |---|---|
 | every row but the four below | met |
-| op1db | missed at slow_hot (3.97 dBm settled in the sign-off run, 3.98 and 3.95 dBm in make steady's settled and second windows), listed in signoff/pending with the five attempts at a common-mode feed |
+| op1db | missed at slow_hot (3.97 dBm settled in the sign-off run, 3.95 dBm in a second window 2.08 ns later), listed in signoff/pending with the five attempts at a common-mode feed |
 | model_op1db | missed at every corner against the settled OP1dB of the op1db row (2.25 to 3.13 dB against 1 dB), listed in signoff/pending. The sign-off run's row compares with 40-cycle levels and passes |
 | sense_error | missed at fast_cold (5.84%, and 6.59% on the schematic core), listed in signoff/pending with the three attempts to reduce the sense units' mismatch |
 | psat | stretch, missed at slow_hot and slow_cold (8.58 and 11.6 dBm settled), gates nothing |
@@ -83,7 +83,7 @@ Stage 2 compresses first at every corner, and stage 1 stays at least 3.4 dB belo
 
 The compress bench runs each of its eight drive levels as an ngspice deck of its own, side by side. A level runs at its drive in chunks of 20 carrier cycles until both stages' mean collector-feed currents have settled: the means over the chunks that end at a third, two thirds and the whole of the run must show the fall that an exponential shows after 3.3 of its time constants, or move by under 0.03%. The settling count therefore follows the bias time constant of each corner and level, at most 1200 cycles. The 40 measured cycles follow. The post script reads each level's time constant again from its record, and withholds op1db where a level's settling count is under three of them, where a stage's mean current drifts by more than 1% over the 40 measured cycles, or where the output moves by more than 0.05 dB between their halves. The model bench's sweeps carry the same block but run 40-cycle levels, because with their levels near compression settled the sign-off run went past CI's two hours (signoff/pending).
 
-On the extracted core, `make steady` (the same bench with a second window 2.08 ns after the settled one) read a settled OP1dB of 3.98 dBm at slow_hot and 6.89 dBm at tt, and 3.95 and 6.87 dBm in its second window, within 0.03 dB. Their bias time constants were 102 and 173 cycles, and the levels above -30 dBm settled for 340 to 360 and 500 to 580 cycles. The 700-cycle levels of the previous sign-off run read 3.96 and 6.89 dBm at the same corners. slow_hot misses the specification's 6 dBm.
+On the extracted core, `make steady` (the same bench with a second window 2.08 ns after the settled one) read a settled OP1dB of 3.98 dBm at slow_hot and 6.89 dBm at tt, and 3.95 and 6.87 dBm in its second window, within 0.03 dB. Their bias time constants were 102 and 173 cycles, and the levels above -30 dBm settled for 340 to 360 and 500 to 580 cycles. The 700-cycle levels of the previous sign-off run read 3.96 and 6.89 dBm at the same corners. That run was on pa_core as drawn before its Metal5 risers moved 30 nm clear of the capacitor plates. On the present layout the same bench at slow_hot alone (`signoff sim signoff/cisdrive77.toml compress --corner slow_hot --at tail=200`) reads 3.97 dBm settled, as the sign-off run does, and 3.95 dBm in its second window, with the same bias time constant and settling counts. slow_hot misses the specification's 6 dBm.
 
 The ballasts hold each unit's mean base current under drive, so stage 2 compresses as a class-A stage of fixed mean current, and the settled OP1dB at slow_hot lies under the specification's 6 dBm. Five common-mode feeds that would let the mean current rise with drive were built and run, and none was kept; they are recorded with their figures in doc/failures.md. The best behavioural one (a gain of 20 on both stages) gained about 2.5 dB at slow_hot, and the best one in transistors 0.3 dB. The row stays listed in signoff/pending.
 
